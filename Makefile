@@ -1,0 +1,53 @@
+# tetrail build
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= sky130A
+export PDK
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+RTL      := rtl/sequencer.sv
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl tt fs test signoff pending unit clean
+
+all: netlists rtl tt
+
+netlists: $(NETLISTS)
+
+# xschem wants its own folder under HOME, and memory undo for parallel runs
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
+	@test -s $@
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# the whole macro at the typical corner, one bench at a time
+tt: netlists rtl
+	tclsh scripts/tt_table.tcl signoff/tetrail.toml
+
+# level shifter on the fs set, outside the locked corners
+fs: build/xschem/level_shifter.spice
+	tclsh scripts/fs_shifter.tcl
+
+signoff: netlists rtl
+	tclsh scripts/signoff_all.tcl $(CONFIGS)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+unit:
+	tclsh tests/run_unit.tcl
+
+test: netlists rtl signoff pending unit
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+tetrail sequencer in d_cosim, smoke check
+.param vdd=1.8 vdd5=5
+
+* clock, reset and enable
+Vclk clk_src 0 PULSE(0 'vdd' 0.5u 1n 1n 499n 1u)
+Rclk clk_src clk 100
+Vrst rst_src 0 PWL(0 0 3.3u 0 3.301u 'vdd')
+Rrst rst_src rst_n 100
+Ven enable_src 0 PWL(0 0 6.3u 0 6.301u 'vdd' 45.3u 'vdd' 45.301u 0
++ 60.3u 0 60.301u 'vdd' 135.3u 'vdd' 135.301u 0 145.3u 0 145.301u 'vdd')
+Ren enable_src enable 100
+
+* switched rail stand-in
+* on charges it through 2 us, so pg follows about 4.6 us later. Driving short to 1
+* pulls the rail down, which keeps pg away in RAMP and removes it in ON.
+Vshort short 0 PWL(0 0 57u 0 57.001u 1 142u 1 142.001u 0 180.3u 0 180.301u 1)
+Bdrive drive 0 V = 'vdd * v(on) * (1 - v(short))'
+Rrail drive vsw 2k
+Crail vsw 0 1n
+
+* bridges and the sequencer
+* The input thresholds sit at one point because an unknown on clk would count as a
+* rising edge in Verilog. The outputs swing 0 to 1 V, so the checkpoints read as bits.
+abridge_in [clk rst_n enable] [clk_d rst_n_d enable_d] logic_in
+.model logic_in adc_bridge in_low='vdd/2' in_high='vdd/2' rise_delay=1n fall_delay=1n
+abridge_pg [vsw] [pg_d] pg_threshold
+.model pg_threshold adc_bridge in_low='0.9*vdd' in_high='0.9*vdd' rise_delay=1n fall_delay=1n
+* The vvp path is taken from the project root and must be in lower case, because
+* ngspice lowercases the model line.
+aseq [clk_d rst_n_d enable_d pg_d] [on_d iso_n_d fault_d] sequencer_model
+.model sequencer_model d_cosim simulation="ivlng" sim_args=["build/rtl/sequencer.vvp"]
+abridge_out [on_d iso_n_d fault_d] [on iso_n fault] logic_out
+.model logic_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+.control
+set num_threads=1
+save v(on) v(iso_n) v(fault)
+tran 10n 195u
+
+* checkpoints
+* Each one starts at -1, so a meas that fails is counted as a failure.
+let on_ramp = -1
+let iso_ramp = -1
+let on_on = -1
+let iso_on = -1
+let on_drain = -1
+let iso_drain = -1
+let on_off = -1
+let on_waiting = -1
+let on_timeout = -1
+let fault_timeout = -1
+let fault_cleared = -1
+let on_pg_lost = -1
+let iso_pg_lost = -1
+let fault_pg_lost = -1
+meas tran on_ramp find v(on) at=11u
+meas tran iso_ramp find v(iso_n) at=11u
+meas tran on_on find v(on) at=40u
+meas tran iso_on find v(iso_n) at=40u
+meas tran on_drain find v(on) at=48u
+meas tran iso_drain find v(iso_n) at=48u
+meas tran on_off find v(on) at=55u
+meas tran on_waiting find v(on) at=120u
+meas tran on_timeout find v(on) at=130u
+meas tran fault_timeout find v(fault) at=130u
+meas tran fault_cleared find v(fault) at=141u
+meas tran on_pg_lost find v(on) at=190u
+meas tran iso_pg_lost find v(iso_n) at=190u
+meas tran fault_pg_lost find v(fault) at=190u
+
+* failed checkpoints
+let failures = 0
+let failures = failures + (abs(on_ramp - 1) gt 0.25)
+let failures = failures + (abs(iso_ramp) gt 0.25)
+let failures = failures + (abs(on_on - 1) gt 0.25)
+let failures = failures + (abs(iso_on - 1) gt 0.25)
+let failures = failures + (abs(on_drain - 1) gt 0.25)
+let failures = failures + (abs(iso_drain) gt 0.25)
+let failures = failures + (abs(on_off) gt 0.25)
+let failures = failures + (abs(on_waiting - 1) gt 0.25)
+let failures = failures + (abs(on_timeout) gt 0.25)
+let failures = failures + (abs(fault_timeout - 1) gt 0.25)
+let failures = failures + (abs(fault_cleared) gt 0.25)
+let failures = failures + (abs(on_pg_lost) gt 0.25)
+let failures = failures + (abs(iso_pg_lost) gt 0.25)
+let failures = failures + (abs(fault_pg_lost - 1) gt 0.25)
+echo "failures = $&failures"
+.endc
+
+.end

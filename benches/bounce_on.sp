@@ -1,0 +1,26 @@
+* bounce_on: 300 mVpp, 1 ns edges, 50 MHz on the core rail for 2 us, switch on
+.param vdd=1.8 vdd5=5 iref=1u tb=50u
+
+* core rail with bounce from tb on
+vcore vcore_dc 0 {vdd}
+vbounce vcore_src vcore_dc pwl(0 0 0.5n 0.15 9.5n 0.15 10.5n -0.15 19.5n -0.15 20n 0) td={tb} r=0
+.include rig.inc
+viref_en iref_en 0 1
+vdd5 VDD5 0 {vdd5}
+
+von on_in 0 pwl(0 0 1u 0 1.001u {vdd})
+
+* 10 mA sink with a 0.1 V knee
+vload VSW load 0
+bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
+cdomain VSW 0 1n
+
+.tran 10n 52u 45u
+.include measure/toggles.meas
+.save v(VSW)
+.meas tran vsw_pp pp v(VSW) from={tb} to={tb+2u}
+
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,21 @@
+* drop: switched rail below the core rail at 10 mA, header settled on
+.param vdd=1.8 vdd5=5 iref=1u
+.include rig.inc
+viref_en iref_en 0 1
+vdd5 VDD5 0 {vdd5}
+
+vcore vcore_src 0 {vdd}
+von on_in 0 pwl(0 0 1u 0 1.001u {vdd})
+
+* 10 mA sink with a 0.1 V knee
+vload VSW load 0
+bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
+cdomain VSW 0 1n
+
+.tran 20n 60u
+.include measure/drop.meas
+
+.control
+set num_threads=1
+.endc
+.end

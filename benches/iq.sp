@@ -1,0 +1,21 @@
+* iq: quiescent current of both supplies, load excluded, off and then on
+.param vdd=1.8 vdd5=5 iref=1u
+.include rig.inc
+viref_en iref_en 0 1
+vdd5 VDD5 0 {vdd5}
+
+vcore vcore_src 0 {vdd}
+von on_in 0 pwl(0 0 20u 0 20.001u {vdd})
+
+* 10 mA sink with a 0.1 V knee
+vload VSW load 0
+bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
+cdomain VSW 0 1n
+
+.tran 20n 80u
+.include measure/iq.meas
+
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,54 @@
+* pg: power-good thresholds on vsw, comparator fed by bias_mirror
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/xschem/bias_mirror.spice
+.include build/xschem/pg_comparator.spice
+
+.param vdd=1.8 vdd5=5
+
+* supplies and reference
+Vcore VCORE 0 {vdd}
+Vdd5 VDD5 0 {vdd5}
+Iref IREF 0 1u
+
+* the ramp leg is parked at VDD5, as with the ramp switch open
+Xbias IREF VDD5 VCORE 0 VDD5 itail ibias bias_ok bias_mirror
+Xdut vsw VCORE itail ibias bias_ok VDD5 0 pg pg_comparator
+Xload pg 0 0 VCORE VCORE pg_buf sky130_fd_sc_hd__buf_1
+
+* The vsw triangle slews 0.5 mV/us at vdd = 1.98 (less at lower vdd) from 0.87
+* to 0.96 VCORE going up and from 0.93 to 0.84 VCORE going down, so the 0.5 us
+* tap filter lags by about 0.25 mV at either trip. It moves at up to 14 mV/us
+* outside those windows.
+Vramp ramp 0 pwl(
++ 0 {0.80*vdd}
++ 20u {0.80*vdd}
++ 30u {0.87*vdd}
++ {30u + 0.09*vdd/500} {0.96*vdd}
++ {40u + 0.09*vdd/500} {0.99*vdd}
++ {50u + 0.09*vdd/500} {0.99*vdd}
++ {60u + 0.09*vdd/500} {0.93*vdd}
++ {60u + 0.18*vdd/500} {0.84*vdd}
++ {70u + 0.18*vdd/500} {0.80*vdd})
+Rsrc ramp vsw 1k
+
+.control
+set num_threads=1
+save v(vsw) v(pg) v(VCORE)
+tran 1u 860u 0 1u
+
+* a missing crossing leaves rise_v or fall_v undefined and voids the run
+let vcore = v(VCORE)[0]
+let half = vcore/2
+meas tran rise_v find v(vsw) when v(pg)=$&half rise=1
+meas tran fall_v find v(vsw) when v(pg)=$&half fall=1
+
+let rise_pct = 100*rise_v/vcore
+let fall_pct = 100*fall_v/vcore
+let rise_mv = 1000*rise_v
+let fall_mv = 1000*fall_v
+let hyst_mv = rise_mv - fall_mv
+print rise_pct fall_pct rise_mv fall_mv hyst_mv
+.endc
+
+.end

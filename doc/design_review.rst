@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed twice before the circuits were built, by reading and hand
+calculation only. The first review (R1 to R10) was applied to the plan before any
+design work. The cases of the second review (S1 to S3) were checked against the
+built circuits and the sequencer. Each row names the run that covers it; a row
+that says "comes with" is covered by a part that is not built yet and stands in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The power-good rows sampled mismatch at tt only, so ss_cold, ss_hot and
+       ff_hot were never judged.
+     - high
+     - The pg_rise and pg_hysteresis rows list all four corners, 20 samples at
+       each.
+     - ``pg`` bench, rows pg_rise and pg_hysteresis (80 sampled runs)
+   * - R2
+     - With 11 to 16 um² loads in weak inversion, the worst of 20 hysteresis
+       samples at ss_cold fell to 10 to 15 mV against 20 mV.
+     - high
+     - Cross-coupled to diode ratio near 1.5, loads in strong inversion with at
+       least 20 um² of gate each.
+     - ``pg`` bench, row pg_hysteresis
+   * - R3
+     - With VCORE at 0 V both latch inputs are low, so the level shifter powered
+       up in the state its loading favoured (on), and a VCORE dropout left it on.
+     - high
+     - A VCORE-present detector forces ``on5`` low below about 1 V, and both
+       latch nodes carry equal loads.
+     - ``startup`` bench, cases A, B and D
+   * - R4
+     - With IREF missing or VDD5 still ramping, the comparator's dead first
+       stage read as good, and the sequencer released isolation onto a dead rail.
+     - high
+     - A dead first stage reads not good, and ``pg`` is the AND of the
+       comparator and ``bias_ok``.
+     - ``startup`` bench, case C; ``top`` bench, reference-missing case
+   * - R5
+     - A one-cycle disable from ON let RAMP read the last period's synchronised
+       pg, go to SETTLE and then to FAULT.
+     - high
+     - Enable is a level, and OFF leaves only when the synchronised pg is low.
+     - ``top`` bench, one-cycle disable case
+   * - R6
+     - A 10 mV/us triangle read the hysteresis 10 mV high through the 0.5 us tap
+       filter.
+     - medium
+     - The pg bench slews at most 0.5 mV/us near each trip.
+     - ``pg`` bench
+   * - R7
+     - The top bench gated the 10 mA sink with ``iso_n``, a lighter load than
+       the one specified.
+     - medium
+     - The sink stays on for the whole run, and ``iso_n`` drives a kit
+       isolation cell.
+     - ``top`` bench
+   * - R8
+     - Fixed rail metal resistors ignored the sheet corner and temperature.
+     - low
+     - The rail metal is the kit's res_generic_m3 and res_generic_m4.
+     - ``drop`` bench at every corner
+   * - R9
+     - While on, about 110 mVpp of core-rail bounce couples into the gate, not
+       tens of mV.
+     - low
+     - Driver toggles are counted on the level-shifter outputs and on the gate
+       crossing VDD5/2, which this ripple cannot reach.
+     - ``bounce_on`` bench, row bounce_on_driver
+   * - R10
+     - The level shifter's worst contention is the fs set (slow NMOS, fast PMOS),
+       not ss_cold.
+     - low
+     - The level shifter is sized against fs at 1.62 V, 5.5 V and -40 °C.
+     - ``make fs``, which runs the level-shifter block bench on the fs set
+   * - S1
+     - The detector's pull-up was a bias_mirror leg. With IREF lost together with
+       VCORE, it carried no current, the header kept its gate charge, and VSW
+       followed VCORE back up with no ramp.
+     - high
+     - The detector's load is a long grounded-gate PMOS from VDD5, which does not
+       depend on the reference.
+     - ``startup`` bench, case E (VCORE and IREF drop out together, IREF returns
+       last)
+   * - S2
+     - ``enable`` reached the state register without a synchroniser, so a request
+       in the setup window could hang the sequencer or jump to a wrong state.
+     - high
+     - ``enable`` passes its own two-flop synchroniser (two to three cycles of
+       latency, at least 2 us low to be seen).
+     - ``top`` bench requests between clock edges; toggling at arbitrary phases
+       comes with the logic bench
+   * - S3
+     - A one-cycle disable in RAMP as pg arrives left the old pg in the
+       synchroniser, so OFF went back to RAMP, RAMP took the stale pg and SETTLE
+       ended in FAULT.
+     - high
+     - OFF stays at least four cycles before it tests the synchronised pg.
+     - comes with the logic bench, which sweeps the disable across the arrival
+       of pg

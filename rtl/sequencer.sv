@@ -1,0 +1,115 @@
+`timescale 1ns / 1ps
+
+// Power sequencer for the header switch, on the 1 MHz clock of the core domain.
+// An enable request turns the switch on (on), which starts the gate ramp. Isolation is
+// released (iso_n) once power-good has held for 16 cycles, and it is taken back one cycle
+// before the switch opens. When power-good does not arrive within 64 cycles, or is lost
+// later, we turn the switch off and hold fault until enable is withdrawn.
+
+module sequencer (
+    input  logic [3:0] in,
+    output logic [2:0] out
+);
+
+  localparam int OFF_CYCLES = 4;
+  localparam int RAMP_CYCLES = 64;
+  localparam int SETTLE_CYCLES = 16;
+  localparam int COUNT_BITS = $clog2(RAMP_CYCLES);
+
+  localparam logic [COUNT_BITS-1:0] OFF_LAST = COUNT_BITS'(OFF_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] RAMP_LAST = COUNT_BITS'(RAMP_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
+
+  typedef enum logic [2:0] {
+    OFF    = 3'd0,
+    RAMP   = 3'd1,
+    SETTLE = 3'd2,
+    ON     = 3'd3,
+    DRAIN  = 3'd4,
+    FAULT  = 3'd5
+  } state_t;
+
+  logic clk, rst_n, enable, pg;
+  logic on, iso_n, fault;
+
+  assign {clk, rst_n, enable, pg} = in;
+  assign out = {on, iso_n, fault};
+
+  // Input synchronisers
+  // enable comes from core logic on another clock, so the state register acts on it two
+  // to three clk cycles after it changes. A low pulse is seen for certain only when it
+  // spans a clk period plus setup and hold, so we ask for at least 2 us low.
+  logic enable_meta, enable_sync;
+  logic pg_meta, pg_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable_meta <= 1'b0;
+      enable_sync <= 1'b0;
+      pg_meta <= 1'b0;
+      pg_sync <= 1'b0;
+    end else begin
+      enable_meta <= enable;
+      enable_sync <= enable_meta;
+      pg_meta <= pg;
+      pg_sync <= pg_meta;
+    end
+  end
+
+  // Next state
+  // A disable request wins over every other exit. OFF waits OFF_CYCLES before it looks at
+  // pg, because a pg from the last on period can still sit in the synchroniser and RAMP
+  // would take it for a new one.
+  state_t state, state_next;
+  logic [COUNT_BITS-1:0] count;
+
+  always_comb begin
+    state_next = state;
+    case (state)
+      OFF:
+        if (enable_sync && !pg_sync && count >= OFF_LAST) state_next = RAMP;
+      RAMP:
+        if (!enable_sync) state_next = OFF;
+        else if (pg_sync) state_next = SETTLE;
+        else if (count == RAMP_LAST) state_next = FAULT;
+      SETTLE:
+        if (!enable_sync) state_next = OFF;
+        else if (!pg_sync) state_next = FAULT;
+        else if (count == SETTLE_LAST) state_next = ON;
+      ON:
+        if (!enable_sync) state_next = DRAIN;
+        else if (!pg_sync) state_next = FAULT;
+      // a new request waits in OFF
+      DRAIN:
+        state_next = OFF;
+      FAULT:
+        if (!enable_sync) state_next = OFF;
+      default:
+        state_next = OFF;
+    endcase
+  end
+
+  // State, cycle count and outputs
+  // rst_n is released without a synchroniser. The first edge after release moves only the
+  // synchroniser flops and the lowest count bit, so a flop that leaves reset one edge late
+  // does no harm.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= OFF;
+      count <= '0;
+      on <= 1'b0;
+      iso_n <= 1'b0;
+      fault <= 1'b0;
+    end else begin
+      state <= state_next;
+      if (state_next != state) count <= '0;
+      else if (count != COUNT_MAX) count <= count + 1'b1;
+      on <= (state_next == RAMP) || (state_next == SETTLE) || (state_next == ON)
+          || (state_next == DRAIN);
+      iso_n <= (state_next == ON);
+      fault <= (state_next == FAULT);
+    end
+  end
+
+endmodule

@@ -1,0 +1,13 @@
+* iq: 6 uA off (VDD5 5, VCORE 1) against 4 uA on, load excluded
+* expect iq_ua 6 0.001
+* expect iq_off_ua 6 0.001
+* expect iq_on_ua 4 0.001
+i5 0 n5 pwl(0 5u 20u 5u 50u 3u)
+vdd5 n5 0 0
+ic 0 nc pwl(0 1u 20u 1u 50u 10.001m)
+vsense nc 0 0
+il 0 nl pwl(0 0 20u 0 50u 10m)
+vload nl 0 0
+.tran 100n 80u
+.include ../../benches/measure/iq.meas
+.end

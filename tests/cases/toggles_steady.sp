@@ -1,0 +1,15 @@
+* toggles: pg high with ripple, driver nodes steady, no toggle
+* expect pg_toggles 0 0
+* expect driver_toggles 0 0
+.param vdd=1.8 vdd5=5 tb=1u
+vpg pg 0 pwl(0 1.8 1.5u 1.65 2u 1.95 3u 1.7)
+vsw VSW 0 1.8
+xdut tetrail_stub
+.subckt tetrail_stub
+von5 on5 0 pwl(0 5 2u 4.6 3u 5)
+vonb5 onb5 0 pwl(0 0 2u 0.4 3u 0)
+vgate gate 0 pwl(0 5 2u 4.8 3u 5)
+.ends
+.tran 10n 3.5u
+.include ../../benches/measure/toggles.meas
+.end
