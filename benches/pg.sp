@@ -32,23 +32,11 @@ Vramp ramp 0 pwl(
 + {70u + 0.18*vdd/500} {0.80*vdd})
 Rsrc ramp vsw 1k
 
+.tran 1u 860u 0 1u
+.include measure/pg.meas
+
 .control
 set num_threads=1
-save v(vsw) v(pg) v(VCORE)
-tran 1u 860u 0 1u
-
-* a missing crossing leaves rise_v or fall_v undefined and voids the run
-let vcore = v(VCORE)[0]
-let half = vcore/2
-meas tran rise_v find v(vsw) when v(pg)=$&half rise=1
-meas tran fall_v find v(vsw) when v(pg)=$&half fall=1
-
-let rise_pct = 100*rise_v/vcore
-let fall_pct = 100*fall_v/vcore
-let rise_mv = 1000*rise_v
-let fall_mv = 1000*fall_v
-let hyst_mv = rise_mv - fall_mv
-print rise_pct fall_pct rise_mv fall_mv hyst_mv
 .endc
 
 .end

@@ -107,24 +107,24 @@ C {lab_pin.sym} 680 90 0 1 {name=l63 lab=VDD5}
 C {lab_pin.sym} 680 120 0 1 {name=l64 lab=VDD5}
 T {weak diode, gate 1.9 V below VDD5} 730 110 0 0 0.2 0.2 {}
 T {reference present} 1540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 120 0 0 {name=M17 W=2 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 120 0 0 {name=M17 W=4 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 150 0 1 {name=l65 lab=ok_head1}
 C {lab_pin.sym} 1520 120 0 0 {name=l66 lab=IREF}
 C {lab_pin.sym} 1560 90 0 1 {name=l67 lab=VDD5}
 C {lab_pin.sym} 1560 120 0 1 {name=l68 lab=VDD5}
-T {0.25 uA, twice the pull-down} 1610 110 0 0 0.2 0.2 {}
+T {0.5 uA, over twice both pull-downs, so bias_ok falls once the mirror has lost most of its current} 1610 110 0 0 0.2 0.2 {}
 T {VDD5 headroom} 3400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 120 0 0 {name=M32 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 120 0 0 {name=M32 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3420 90 0 1 {name=l200 lab=ok_head1}
 C {lab_pin.sym} 3380 120 0 0 {name=l201 lab=ok_head2}
 C {lab_pin.sym} 3420 150 0 1 {name=l202 lab=ok_head2}
-C {lab_pin.sym} 3420 120 0 1 {name=l203 lab=VDD5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 250 0 0 {name=M33 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3420 120 0 1 {name=l203 lab=ok_head1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 250 0 0 {name=M33 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3420 220 0 1 {name=l204 lab=ok_head2}
 C {lab_pin.sym} 3380 250 0 0 {name=l205 lab=ok_raw}
 C {lab_pin.sym} 3420 280 0 1 {name=l206 lab=ok_raw}
-C {lab_pin.sym} 3420 250 0 1 {name=l207 lab=VDD5}
-T {two diodes in the leg: ok_raw reaches the inverter's 1 V only with VDD5 above about 3.5 V, where the comparator has its headroom} 3470 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3420 250 0 1 {name=l207 lab=ok_head2}
+T {two 2/2 diodes in wells of their own drop about 1.2 V each, so ok_raw reaches the inverter's 1 V only with VDD5 above about 3.5 V, where the comparator has its headroom} 3470 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 250 0 0 {name=M18 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 220 0 1 {name=l69 lab=ok_raw}
 C {lab_pin.sym} 1520 250 0 0 {name=l70 lab=VCORE}
@@ -260,12 +260,12 @@ C {lab_pin.sym} 3780 1220 0 0 {name=l345 lab=VSS}
 C {lab_pin.sym} 3820 1250 0 1 {name=l346 lab=ok_gate}
 C {lab_pin.sym} 3820 1220 0 1 {name=l347 lab=VDD5}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 1320 0 0 {name=M46 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {diode for the pull-down stack} 3870 1310 0 0 0.2 0.2 {}
+T {diode for the pull-down pair, which copies about half its current, near 0.1 uA} 3870 1310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3820 1290 0 1 {name=l348 lab=ok_gate}
 C {lab_pin.sym} 3780 1320 0 0 {name=l349 lab=ok_gate}
 C {lab_pin.sym} 3820 1350 0 1 {name=l350 lab=VSS}
 C {lab_pin.sym} 3820 1320 0 1 {name=l351 lab=VSS}
-T {VDD5-only pull-down, for a core rail that returns before the reference} 3870 1410 0 0 0.2 0.2 {}
+T {VDD5-only pull-down: after the reference is lost, the mirror decays over microseconds, and bias_ok must fall before VCORE can return} 3870 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3800 1420 0 0 {name=M47 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3820 1390 0 1 {name=l400 lab=ok_raw}
 C {lab_pin.sym} 3780 1420 0 0 {name=l401 lab=ok_gate}

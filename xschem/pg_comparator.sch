@@ -258,3 +258,65 @@ C {lab_pin.sym} 2880 10 0 1 {name=l173 lab=pg}
 C {lab_pin.sym} 2840 40 0 0 {name=l174 lab=bias_bad}
 C {lab_pin.sym} 2880 70 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 2880 40 0 1 {name=l176 lab=VSS}
+T {not-good keeper} 3300 -700 0 0 0.2 0.2 {}
+T {twelve 0.42/20 in series with their gates at VSS hold the not-good output high with a few hundred nA when the mirror is dead or decaying, so a stale good state cannot outlast the reference} 3370 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -600 0 0 {name=M20 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -630 0 1 {name=l500 lab=VDD5}
+C {lab_pin.sym} 3280 -600 0 0 {name=l501 lab=VSS}
+C {lab_pin.sym} 3320 -570 0 1 {name=l502 lab=keep1}
+C {lab_pin.sym} 3320 -600 0 1 {name=l503 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -500 0 0 {name=M21 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -530 0 1 {name=l504 lab=keep1}
+C {lab_pin.sym} 3280 -500 0 0 {name=l505 lab=VSS}
+C {lab_pin.sym} 3320 -470 0 1 {name=l506 lab=keep2}
+C {lab_pin.sym} 3320 -500 0 1 {name=l507 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -400 0 0 {name=M22 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -430 0 1 {name=l508 lab=keep2}
+C {lab_pin.sym} 3280 -400 0 0 {name=l509 lab=VSS}
+C {lab_pin.sym} 3320 -370 0 1 {name=l510 lab=keep3}
+C {lab_pin.sym} 3320 -400 0 1 {name=l511 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -300 0 0 {name=M23 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -330 0 1 {name=l512 lab=keep3}
+C {lab_pin.sym} 3280 -300 0 0 {name=l513 lab=VSS}
+C {lab_pin.sym} 3320 -270 0 1 {name=l514 lab=keep4}
+C {lab_pin.sym} 3320 -300 0 1 {name=l515 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -200 0 0 {name=M24 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -230 0 1 {name=l516 lab=keep4}
+C {lab_pin.sym} 3280 -200 0 0 {name=l517 lab=VSS}
+C {lab_pin.sym} 3320 -170 0 1 {name=l518 lab=keep5}
+C {lab_pin.sym} 3320 -200 0 1 {name=l519 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -100 0 0 {name=M25 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -130 0 1 {name=l520 lab=keep5}
+C {lab_pin.sym} 3280 -100 0 0 {name=l521 lab=VSS}
+C {lab_pin.sym} 3320 -70 0 1 {name=l522 lab=keep6}
+C {lab_pin.sym} 3320 -100 0 1 {name=l523 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 0 0 0 {name=M26 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 1 {name=l524 lab=keep6}
+C {lab_pin.sym} 3280 0 0 0 {name=l525 lab=VSS}
+C {lab_pin.sym} 3320 30 0 1 {name=l526 lab=keep7}
+C {lab_pin.sym} 3320 0 0 1 {name=l527 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 100 0 0 {name=M27 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 70 0 1 {name=l528 lab=keep7}
+C {lab_pin.sym} 3280 100 0 0 {name=l529 lab=VSS}
+C {lab_pin.sym} 3320 130 0 1 {name=l530 lab=keep8}
+C {lab_pin.sym} 3320 100 0 1 {name=l531 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 200 0 0 {name=M28 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 170 0 1 {name=l532 lab=keep8}
+C {lab_pin.sym} 3280 200 0 0 {name=l533 lab=VSS}
+C {lab_pin.sym} 3320 230 0 1 {name=l534 lab=keep9}
+C {lab_pin.sym} 3320 200 0 1 {name=l535 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 300 0 0 {name=M29 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 270 0 1 {name=l536 lab=keep9}
+C {lab_pin.sym} 3280 300 0 0 {name=l537 lab=VSS}
+C {lab_pin.sym} 3320 330 0 1 {name=l538 lab=keep10}
+C {lab_pin.sym} 3320 300 0 1 {name=l539 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 400 0 0 {name=M30 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 370 0 1 {name=l540 lab=keep10}
+C {lab_pin.sym} 3280 400 0 0 {name=l541 lab=VSS}
+C {lab_pin.sym} 3320 430 0 1 {name=l542 lab=keep11}
+C {lab_pin.sym} 3320 400 0 1 {name=l543 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 500 0 0 {name=M31 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 470 0 1 {name=l544 lab=keep11}
+C {lab_pin.sym} 3280 500 0 0 {name=l545 lab=VSS}
+C {lab_pin.sym} 3320 530 0 1 {name=l546 lab=ibias}
+C {lab_pin.sym} 3320 500 0 1 {name=l547 lab=VDD5}

@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix. Figures come from schematic runs.
+
+Level shifter output during a VDD5 ramp
+---------------------------------------
+
+With plain output inverters, ``on5`` followed VDD5 up to 0.75 V while VDD5
+passed 0.93 V on a 5 us ramp, and on a 1 ms ramp at ff_hot the leakage of the
+wide pull-downs beat the latch PMOS and left 0.28 V on ``on5``. Below its
+threshold the latch holds no state, so nothing held ``on5`` down. The fix makes
+``on5`` a NOR of the latch node and ``onb5``, so it is low whenever ``onb5`` is
+high, and adds MIM capacitors from ``on5`` to VSS and from VDD5 to ``onb5`` so
+that the slow part of a ramp couples both outputs towards off. ``on5`` now
+stays under 70 mV for ramps of 1 us to 1 ms at every corner and on the fs set
+(level-shifter block bench, scratch runs).
+
+Power-good hysteresis too wide
+------------------------------
+
+The planned cross-coupled to diode ratio of 1.5 gave 108 mV of hysteresis at
+tt and put the rising trip at 93.05 % of VCORE, too near the 95 % limit once
+mismatch is added. A ratio of 1.25 gives about 60 mV and 91.7 % at tt (pg
+bench).
+
+Power-good while VDD5 ramps after VCORE
+---------------------------------------
+
+In the ``startup`` bench, pg rose to 1.8 V at 62 us, with VCORE up, IREF
+present and VDD5 at 1.5 V on its way up. ``bias_ok`` asserted as soon as the
+mirror carried current, near 1.1 V of VDD5, while the comparator needs about
+2.4 V. Its not-good output was then only about 1.1 V high, which the
+VCORE-supplied NOR read as low. The fix puts two 2/2 PMOS diodes, each in its
+own well, in the ``bias_ok`` leg and gives the first ``bias_ok`` inverter a weak
+0.42/20 PMOS, so that its threshold is near 1 V. ``bias_ok`` now asserts only
+above about 3 V of VDD5 (2.8 V at ff, 3.0 V at ss, both at 27 °C, scratch run
+of the block).
+
+Power-good when VCORE returns before the reference
+--------------------------------------------------
+
+In the ``startup`` bench at ss_hot, pg rose to 2.0 V for about a microsecond
+at 228 us, when VCORE came back while IREF was still missing (case E). The
+pull-down of ``bias_ok`` had its gates on VCORE, so it was off while VCORE was
+down. Meanwhile the mirror decays only slowly after the reference is lost,
+because the IREF node carries the gates of every leg (about 2.5 pF) and the
+diode charges it with its own falling current. ``bias_ok`` therefore stayed high
+for about 14 us, while the comparator, short of current, still held its last
+(good) state. The fix adds a second pull-down biased from VDD5 alone, a
+grounded-gate stack of twelve 0.42/20 PMOS into a diode, copied at about
+0.1 uA, and doubles the ``bias_ok`` leg to 0.5 uA so that it trips once the
+mirror has lost most of its current.
+
+With that fix the same case still failed at ss_hot, now at 241 us, when the
+reference returned last. ``bias_ok`` rose within a few hundred nanoseconds,
+before the 1 uA ``ibias`` leg had charged the not-good output, which had been
+left low by the last on period. The fix is a keeper on the not-good output, a
+grounded-gate stack of twelve 0.42/20 PMOS from VDD5, which holds it high
+whenever the mirror is dead or decaying. The second stage sinks this current
+with ease when the rail is good. pg_highs is now 0 at every corner (startup
+bench).
+
+Two intermediate attempts failed. Moving the stack's gates from VCORE to the
+VDD5-only bias left no pull-down below about 2.5 V of VDD5, so the VDD5 ramp
+case failed again. With the diodes first drawn as 0.42/20 devices sharing the
+VDD5 well, their body effect dropped 4.1 V at 0.5 uA, ``bias_ok`` never
+asserted, and the pg rows and function_tt failed at every corner.
+
+Bench measures that read nothing
+--------------------------------
+
+``.meas`` with ``par()`` found no vector once the deck named its saved
+vectors, and a deck with both a ``.tran`` card and ``run`` in its control
+block ran the transient twice, where the second set of ``param`` measures
+failed. Derived signals are now behavioural sources written in the measure
+files next to their ``.save`` lines, and the decks have no ``run``.
+
+Sequencer clock edges counted twice
+-----------------------------------
+
+An ``adc_bridge`` with a threshold window turns a clock sample inside the
+window into X, and Icarus counts both 0 to X and X to 1 as rising edges. With a
+0.3 to 0.7 window the sequencer timed out after 35 us in place of 64. The
+bridges into the sequencer now switch at VCORE/2 with no window.
+
+Planted fault that did not fail
+-------------------------------
+
+The first planted fault left C_ramp at one unit in place of six. The header's
+own gate capacitance still held the rise at 2.4 us at tt and 2.7 us at
+ss_hot, inside the 2 to 20 us row, so the fault was not caught. It was
+replaced by a header entered with 8 units in place of 80, which fails the
+drop row (84 mV at tt).
