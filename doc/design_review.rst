@@ -28,8 +28,9 @@ that says "comes with" is covered by a part that is not built yet and stands in
      - With 11 to 16 um² loads in weak inversion, the worst of 20 hysteresis
        samples at ss_cold fell to 10 to 15 mV against 20 mV.
      - high
-     - Cross-coupled to diode ratio near 1.5, loads in strong inversion with at
-       least 20 um² of gate each.
+     - Loads in strong inversion with 24 um² of gate each (2/12 um). The
+       cross-coupled to diode ratio is 1.25, because 1.5 gave 108 mV and put
+       the rising trip at 93 %.
      - ``pg`` bench, row pg_hysteresis
    * - R3
      - With VCORE at 0 V both latch inputs are low, so the level shifter powered
@@ -82,6 +83,7 @@ that says "comes with" is covered by a part that is not built yet and stands in
      - low
      - The level shifter is sized against fs at 1.62 V, 5.5 V and -40 °C.
      - ``make fs``, which runs the level-shifter block bench on the fs set
+       (schematic: on in 2.4 ns, off in 1.5 ns, the detector in 40 ns)
    * - S1
      - The detector's pull-up was a bias_mirror leg. With IREF lost together with
        VCORE, it carried no current, the header kept its gate charge, and VSW

@@ -124,7 +124,7 @@ C {lab_pin.sym} 3420 220 0 1 {name=l204 lab=ok_head2}
 C {lab_pin.sym} 3380 250 0 0 {name=l205 lab=ok_raw}
 C {lab_pin.sym} 3420 280 0 1 {name=l206 lab=ok_raw}
 C {lab_pin.sym} 3420 250 0 1 {name=l207 lab=ok_head2}
-T {two 2/2 diodes in wells of their own drop about 1.2 V each, so ok_raw reaches the inverter's 1 V only with VDD5 above about 3.5 V, where the comparator has its headroom} 3470 110 0 0 0.2 0.2 {}
+T {two 2/2 diodes in wells of their own drop about 1.2 V each, so ok_raw reaches the inverter's 1 V only with VDD5 above about 3 V, where the comparator has its headroom} 3470 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 250 0 0 {name=M18 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 220 0 1 {name=l69 lab=ok_raw}
 C {lab_pin.sym} 1520 250 0 0 {name=l70 lab=VCORE}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 2440 150 0 1 {name=l109 lab=ok_bar}
 C {lab_pin.sym} 2400 120 0 0 {name=l110 lab=ok_raw}
 C {lab_pin.sym} 2440 90 0 1 {name=l111 lab=VDD5}
 C {lab_pin.sym} 2440 120 0 1 {name=l112 lab=VDD5}
-T {weak PMOS puts the threshold near 1 V and keeps the crowbar current under 0.3 uA} 2490 110 0 0 0.2 0.2 {}
+T {weak PMOS puts the threshold near 1 V and limits the crowbar current from ok_raw at VDD5 less 2.4 V} 2490 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 250 0 0 {name=M29 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2440 220 0 1 {name=l113 lab=ok_bar}
 C {lab_pin.sym} 2400 250 0 0 {name=l114 lab=ok_raw}

@@ -33,7 +33,27 @@ The technique is the per-block switched supply of the 65 nm wafer-scale work (Mo
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic netlists (the five leaves netlisted by xschem, the levels above as SPICE, with junction areas and estimated wire loads), taken by `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot. The power-good rows hold 20 fixed-seed mismatch samples at each corner. Nothing is extracted yet.
+
+| Row | Limit | Least | Worst | Where | Status |
+|---|---|---|---|---|---|
+| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.5 mV | 17.2 mV | ss_hot | met, schematic; extraction pending |
+| rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us | 7.3 us | 8.9 us | ss_hot | met |
+| inrush above the load | at most 1.5 mA | 0.18 mA | 0.22 mA | ff_hot | met |
+| turn-off to under 100 uA | at most 1 us | 0.015 us | 0.018 us | ss_hot | met |
+| pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.2 % | ss_cold, sample 18 | met |
+| pg hysteresis on VSW | at least 20 mV | 73.3 mV | 49.8 mV | ss_cold, sample 19 | met |
+| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met |
+| VSW under bounce, off | at most 20 mV | 0.014 mV | 0.23 mV | ff_hot | met |
+| off-state leakage | at most 2 uA at ff_hot | | 0.12 uA | ff_hot | met |
+| quiescent current, both supplies | at most 15 uA at tt | | 9.0 uA | tt | met |
+| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met (function_tt and function) |
+| VSW while supplies come up, off | at most 20 mV | 0.07 mV | 10.6 mV | ss_hot | met |
+| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met |
+| model rise time against the transistors | at most 15 % | | | | model not built |
+| sequencer bench, reset test, flow and slacks | 0 failures, no negative slack | | | | not built |
+
+Every row not met or not built is listed in `signoff/pending`. The verdict of the run is SIGNOFF OPEN, which is not a sign-off.
 
 ## Use
 
@@ -44,9 +64,11 @@ make        # netlists, the sequencer, and every bench at the typical corner, wi
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make fs` runs the level-shifter block bench on the kit's fs set at 1.62 V, 5.5 V and -40 °C, the worst latch contention, which the locked corners do not hold.
+`make fs` runs the level-shifter block bench (benches/block_level_shifter.sp) on the kit's fs set at 1.62 V, 5.5 V and -40 °C, the worst latch contention, which the locked corners do not hold.
 
 The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem with the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
+
+Two more plain decks are block benches kept for design work and run by hand from the project root: benches/block_level_shifter.sp and benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and `make test` runs it too.
 
 ## Documents
 
@@ -54,4 +76,3 @@ The project needs these tools, which the chip machine provides: ngspice with d_c
 |---|---|
 | doc/design_review.rst | review findings and the run that covers each |
 | doc/failures.rst | design failures met, with cause and fix |
-| shared specification and plan | not in this repository |
