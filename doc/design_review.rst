@@ -37,7 +37,9 @@ that says "comes with" is covered by a part that is not built yet and stands in
        up in the state its loading favoured (on), and a VCORE dropout left it on.
      - high
      - A VCORE-present detector forces ``on5`` low below about 1 V, and both
-       latch nodes carry equal loads.
+       latch nodes carry equal loads. The detector also clears the power-good
+       comparator, which would otherwise keep a good state through the
+       dropout.
      - ``startup`` bench, cases A, B and D
    * - R4
      - With IREF missing or VDD5 still ramping, the comparator's dead first

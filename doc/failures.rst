@@ -68,6 +68,24 @@ case failed again. With the diodes first drawn as 0.42/20 devices sharing the
 VDD5 well, their body effect dropped 4.1 V at 0.5 uA, ``bias_ok`` never
 asserted, and the pg rows and function_tt failed at every corner.
 
+Stale power-good after a VCORE dropout
+--------------------------------------
+
+The ``startup`` windows for cases D and E first opened 0.5 us after VCORE had
+returned. Opened at the start of the return, they showed pg at 1.35 V (ss_hot)
+and 1.06 V (ff_hot) for about a microsecond in case D. With VCORE away both
+divider taps sit at 0 V, so the comparator's latch keeps the good state of the
+last on period, and pg follows VCORE up until the taps have moved far enough
+to flip it. The fix brings the VCORE-present detector's output (``core_low``)
+out of the level shifter and uses it to clear the comparator to not good, with
+a matching dummy on the other latch node. pg now stays under 12 uV in these
+windows at every corner.
+
+The same windows showed 21 mV on VSW at ss_hot as VCORE began to return, the
+tail of the 1 nF domain still discharging from the dropout 10 us earlier
+through the 2/1 discharge device. That device is now 4/0.5, four times
+stronger for the same gate area, and VSW is under 60 uV there.
+
 Bench measures that read nothing
 --------------------------------
 

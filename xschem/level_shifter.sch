@@ -188,3 +188,4 @@ C {iopin.sym} 60 -340 0 0 {name=p3 lab=VDD5}
 C {iopin.sym} 60 -320 0 0 {name=p4 lab=VSS}
 C {opin.sym} 60 -300 0 0 {name=p5 lab=on5}
 C {opin.sym} 60 -280 0 0 {name=p6 lab=onb5}
+C {opin.sym} 60 -260 0 0 {name=p7 lab=core_low}

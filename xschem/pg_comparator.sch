@@ -12,6 +12,7 @@ C {ipin.sym} -600 -440 0 0 {name=p5 lab=bias_ok}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=VDD5}
 C {iopin.sym} -600 -360 0 0 {name=p7 lab=VSS}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=pg}
+C {ipin.sym} -600 -280 0 0 {name=p9 lab=core_low}
 T {VCORE divider} 0 -2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -2100 0 0 {name=R1 W=0.35 L=49 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 -2130 0 1 {name=l1 lab=VCORE}
@@ -320,3 +321,16 @@ C {lab_pin.sym} 3320 470 0 1 {name=l544 lab=keep11}
 C {lab_pin.sym} 3280 500 0 0 {name=l545 lab=VSS}
 C {lab_pin.sym} 3320 530 0 1 {name=l546 lab=ibias}
 C {lab_pin.sym} 3320 500 0 1 {name=l547 lab=VDD5}
+T {reset while VCORE is away} 3700 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -600 0 0 {name=M32 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {With both taps at 0 V the latch keeps its last state, so a good state from before a VCORE dropout would read good for a microsecond once VCORE returns. core_low from the VCORE-present detector clears it to not good} 3770 -650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3720 -630 0 1 {name=l600 lab=load_core}
+C {lab_pin.sym} 3680 -600 0 0 {name=l601 lab=core_low}
+C {lab_pin.sym} 3720 -570 0 1 {name=l602 lab=VSS}
+C {lab_pin.sym} 3720 -600 0 1 {name=l603 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 -450 0 0 {name=M33 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {dummy, matches M32 so the latch stays symmetric} 3770 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3720 -480 0 1 {name=l604 lab=load_sw}
+C {lab_pin.sym} 3680 -450 0 0 {name=l605 lab=VSS}
+C {lab_pin.sym} 3720 -420 0 1 {name=l606 lab=VSS}
+C {lab_pin.sym} 3720 -450 0 1 {name=l607 lab=VSS}

@@ -20,8 +20,8 @@ C {lab_pin.sym} 420 -230 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 420 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 -200 0 1 {name=l8 lab=VSS}
 T {rail discharge} 560 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M3 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {2/1: about 2 kohm holds an idle domain at VSS against header leakage and bounce} 560 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4/0.5: a few hundred ohms empties 1 nF in well under a microsecond and holds an idle domain at VSS against header leakage and bounce} 560 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -200 0 0 {name=l9 lab=onb5}
 C {lab_pin.sym} 620 -230 0 1 {name=l10 lab=vsw}
 C {lab_pin.sym} 620 -170 0 1 {name=l11 lab=VSS}

@@ -2,23 +2,25 @@
 
 tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled.
 
-The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. What changed from that switch, and why, is in the datasheet once it is written.
+The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp, power-good, the sequencer and the discharge of the idle domain are new.
 
 ## Block diagram
 
 ```
-                       VDD5 (4.5 to 5.5 V)
-                         │
- on ─────► level_shifter ─── onb5 ───► ramp_driver ──gate──► switch_array
-   VCORE-present ▲                       ▲    │ C_ramp       VCORE ─Rm─ drains
-   detector      │                       │    │ pull-down    VSW ───Rm─ sources
- IREF ───► bias_mirror ──── iramp ───────┘    └ discharge ─► VSW
-                 │
-                 └── itail, ibias, bias_ok ──► pg_comparator ◄── VSW and VCORE dividers
-                                                     │
-                                                     └──► pg
- enable, clk, rst_n ──► sequencer ──► on, iso_n, fault          (pg ──► sequencer)
+ on ───► level_shifter ──── onb5 ─────► ramp_driver ──gate──► switch_array
+      (VCORE-present detector)            ▲   │ C_ramp        VCORE ─Rm─ drains
+             │                            │   │ pull-down     VSW ───Rm─ sources
+             │   IREF ──► bias_mirror ────┘   └ discharge ──► VSW
+             │                 │      iramp
+             │                 └── itail, ibias, bias_ok ──┐
+             │                                             ▼
+             └────────────── core_low ────────────► pg_comparator ◄── VSW and VCORE dividers
+                                                           │
+                                                           └──► pg
+ enable, clk, rst_n ──► sequencer ──► on, iso_n, fault         (pg ──► sequencer)
 ```
+
+The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gates and the sequencer run from VCORE (1.62 to 1.98 V).
 
 | Block | Kind | File |
 |---|---|---|
@@ -44,11 +46,11 @@ All figures are from schematic netlists (the five leaves netlisted by xschem, th
 | pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.2 % | ss_cold, sample 18 | met |
 | pg hysteresis on VSW | at least 20 mV | 73.3 mV | 49.8 mV | ss_cold, sample 19 | met |
 | pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met |
-| VSW under bounce, off | at most 20 mV | 0.014 mV | 0.23 mV | ff_hot | met |
-| off-state leakage | at most 2 uA at ff_hot | | 0.12 uA | ff_hot | met |
-| quiescent current, both supplies | at most 15 uA at tt | | 9.0 uA | tt | met |
+| VSW under bounce, off | at most 20 mV | 0.014 mV | 0.081 mV | ff_hot | met |
+| off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met; other corners recorded by a stretch row |
+| quiescent current, both supplies, load excluded | at most 15 uA at tt | 8.2 uA (ss_hot) | 9.0 uA at tt, 9.9 uA at ff_hot | tt | met; other corners recorded by a stretch row |
 | sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met (function_tt and function) |
-| VSW while supplies come up, off | at most 20 mV | 0.07 mV | 10.6 mV | ss_hot | met |
+| VSW while supplies come up, off | at most 20 mV | 0.038 mV | 7.5 mV | ff_hot | met |
 | pg assertions while supplies come up | 0 | 0 | 0 | every corner | met |
 | model rise time against the transistors | at most 15 % | | | | model not built |
 | sequencer bench, reset test, flow and slacks | 0 failures, no negative slack | | | | not built |
