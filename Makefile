@@ -29,7 +29,7 @@ build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
-# the whole macro at the typical corner, one bench at a time
+# every bench of the macro at the typical corner, with the table signoff leaves
 tt: netlists rtl
 	tclsh scripts/tt_table.tcl signoff/tetrail.toml
 
@@ -47,7 +47,13 @@ pending:
 unit:
 	tclsh tests/run_unit.tcl
 
-test: netlists rtl signoff pending unit
+# signoff, the pending list and the unit tests all run, and any failure fails
+test: netlists rtl
+	@status=0; \
+	tclsh scripts/signoff_all.tcl $(CONFIGS) || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	tclsh tests/run_unit.tcl || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
