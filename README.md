@@ -33,6 +33,22 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 | tetrail | SPICE, the analog macro | spice/tetrail.spice |
 | sequencer | SystemVerilog, run in ngspice's d_cosim | rtl/sequencer.sv |
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD5 | supply | 4.5 to 5.5 V | gate drive, level shifter, bias, comparator |
+| VCORE | supply | 1.62 to 1.98 V | switched rail input, dividers, pg output gates |
+| VSW | output | VCORE less the drop | switched peripheral rail, 10 mA |
+| VSS | ground | 0 V | substrate and return |
+| IREF | input | about 1.3 V below VDD5 | 1 uA sunk by the bench from a PMOS diode |
+| on | input | VCORE logic | high turns the switch on (from the sequencer) |
+| pg | output | VCORE logic | high while VSW is above about 92 % of VCORE, with about 60 mV of hysteresis |
+| enable | input | VCORE logic, asynchronous | sequencer request, a level. It passes a two-flop synchroniser, so it acts 2 to 3 clk cycles later and must stay low for at least 2 us (two cycles) to be seen |
+| clk, rst_n | input | VCORE logic | 1 MHz clock, active-low asynchronous reset |
+| iso_n | output | VCORE logic | low holds the domain's isolation. It goes high 18 to 19 cycles after pg |
+| fault | output | VCORE logic | pg did not arrive within 64 cycles, or was lost. Cleared by taking enable low |
+
 ## Results
 
 All figures are from schematic netlists (the five leaves netlisted by xschem, the levels above as SPICE, with junction areas and estimated wire loads), taken by `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot. The power-good rows hold 20 fixed-seed mismatch samples at each corner. Nothing is extracted yet.
