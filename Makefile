@@ -50,9 +50,9 @@ unit:
 # signoff, the pending list and the unit tests all run, and any failure fails
 test: netlists rtl
 	@status=0; \
-	tclsh scripts/signoff_all.tcl $(CONFIGS) || status=1; \
-	echo "== signoff/pending"; cat signoff/pending; \
-	tclsh tests/run_unit.tcl || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory unit || status=1; \
 	exit $$status
 
 clean:

@@ -17,10 +17,10 @@ Xbias IREF VDD5 VCORE 0 VDD5 itail ibias bias_ok bias_mirror
 Xdut vsw VCORE itail ibias bias_ok VDD5 0 pg 0 pg_comparator
 Xload pg 0 0 VCORE VCORE pg_buf sky130_fd_sc_hd__buf_1
 
-* The vsw triangle slews 0.5 mV/us at vdd = 1.98 (less at lower vdd) from 0.87
-* to 0.96 VCORE going up and from 0.93 to 0.84 VCORE going down, so the 0.5 us
-* tap filter lags by about 0.25 mV at either trip. It moves at up to 14 mV/us
-* outside those windows.
+* The vsw triangle slews 0.5 mV/us at every vdd from 0.87 to 0.96 VCORE going
+* up and from 0.93 to 0.84 VCORE going down, so the 0.5 us tap filter lags by
+* about 0.25 mV at either trip. It moves at up to 14 mV/us outside those
+* windows.
 Vramp ramp 0 pwl(
 + 0 {0.80*vdd}
 + 20u {0.80*vdd}
