@@ -5,15 +5,18 @@ PDK ?= sky130A
 export PDK
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN    := switch_array ramp_driver
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 RTL      := rtl/sequencer.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl tt fs test signoff pending unit clean
+.PHONY: all netlists layout picture rtl tt crossings mismatch test signoff pending unit clean
 
-all: netlists rtl tt
+all: netlists layout rtl tt
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# each drawn leaf is a Magic script that writes its own GDS
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# the drawn stage as a small picture for the docs
+picture: doc/power_stage.png
+
+doc/power_stage.png: $(LAYOUTS) layout/picture.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl </dev/null
+	@test -s $@
+
 rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: $(RTL)
@@ -30,14 +48,18 @@ build/rtl/sequencer.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # every bench of the macro at the typical corner, with the table signoff leaves
-tt: netlists rtl
+tt: netlists layout rtl
 	tclsh scripts/tt_table.tcl signoff/tetrail.toml
 
-# level shifter on the fs set, outside the locked corners
-fs: build/xschem/level_shifter.spice
-	tclsh scripts/fs_shifter.tcl
+# every bench once at the crossings outside the locked corners, fs contention too
+crossings: netlists layout rtl
+	tclsh scripts/crossings.tcl
 
-signoff: netlists rtl
+# mirror legs and supply detectors under mismatch, at the corners worst for them
+mismatch: netlists layout rtl
+	signoff sim crossings/crossings.toml rise thresholds --corner ss_hot,ss_cold --samples 20 --out build/mismatch
+
+signoff: netlists layout rtl
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 pending:
@@ -46,9 +68,10 @@ pending:
 
 unit:
 	tclsh tests/run_unit.tcl
+	tclsh tests/straps.tcl
 
 # signoff, the pending list and the unit tests all run, and any failure fails
-test: netlists rtl
+test: netlists layout rtl
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -1,7 +1,4 @@
 * level_shifter block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/xschem/level_shifter.spice
 .param vdd=1.8 vdd5=5
 .csparam half_core={vdd/2} half_five={vdd5/2}
 

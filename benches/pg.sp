@@ -1,8 +1,4 @@
 * pg: power-good thresholds on vsw, comparator fed by bias_mirror
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/xschem/bias_mirror.spice
-.include build/xschem/pg_comparator.spice
 
 .param vdd=1.8 vdd5=5
 

@@ -70,8 +70,10 @@ that says "comes with" is covered by a part that is not built yet and stands in
    * - R8
      - Fixed rail metal resistors ignored the sheet corner and temperature.
      - low
-     - The rail metal is the kit's res_generic_m3 and res_generic_m4.
-     - ``drop`` bench at every corner
+     - The rail metal is the kit's res_generic_m3 and res_generic_m4, sized
+       from the straps that layout/switch_array.tcl draws.
+     - ``drop`` and ``stage_drop`` benches at every corner; tests/straps.tcl
+       fails when the resistors and the drawn straps disagree
    * - R9
      - While on, about 110 mVpp of core-rail bounce couples into the gate, not
        tens of mV.
@@ -84,8 +86,9 @@ that says "comes with" is covered by a part that is not built yet and stands in
        not ss_cold.
      - low
      - The level shifter is sized against fs at 1.62 V, 5.5 V and -40 °C.
-     - ``make fs``, which runs the level-shifter block bench on the fs set
-       (schematic: on in 2.4 ns, off in 1.5 ns, the detector in 40 ns)
+     - ``make crossings``, corner fs_contention of crossings/crossings.toml,
+       level-shifter block bench (schematic: on in 2.3 ns, off in 1.4 ns, the
+       detector in 46 ns); doc/corners.rst
    * - S1
      - The detector's pull-up was a bias_mirror leg. With IREF lost together with
        VCORE, it carried no current, the header kept its gate charge, and VSW
@@ -112,3 +115,23 @@ that says "comes with" is covered by a part that is not built yet and stands in
      - comes with the logic bench, which sweeps the disable across the arrival
        of pg; a scratch Icarus sweep of 1830 phases, not kept in the project,
        ended every case in ON, and 220 of them in FAULT with the wait removed
+   * - L1
+     - In layout/switch_array.tcl the loop that stacks met3, via2 and via3 from
+       the vd straps to each row's drain bus starts one row late, so the drains
+       of 20 units float.
+     - high
+     - Planted as tests/faults/strap_via_row_missing.patch.
+     - ``signoff run signoff/power_stage.toml``, LVS fails on switch_array
+   * - L2
+     - Once the array is drawn, the rows simulate its extraction, so a header
+       entered with 8 units in the schematic moves no figure.
+     - medium
+     - The fault tests/faults/header_eight_units.patch runs against the drawn
+       array.
+     - ``signoff run signoff/power_stage.toml``, LVS fails on switch_array
+
+The crossings of ``make crossings`` (fs and sf at both temperatures with both
+supplies high and both low, ss cold with the least gate drive, ff hot with both
+supplies low, and the passives against the transistors) added no failing case:
+every row held at all thirteen on the extracted stage. doc/corners.rst has the
+figures.

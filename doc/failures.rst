@@ -108,6 +108,29 @@ Planted fault that did not fail
 
 The first planted fault left C_ramp at one unit in place of six. The header's
 own gate capacitance still held the rise at 2.4 us at tt and 2.7 us at
-ss_hot, inside the 2 to 20 us row, so the fault was not caught. It was
-replaced by a header entered with 8 units in place of 80, which fails the
-drop row (84 mV at tt).
+ss_hot, inside the 2 to 20 us row, so the fault was not caught. It was first
+replaced by a header entered with 8 units in place of 80, which failed the
+drop row (84 mV at tt). The C_ramp case is back as its own fault, sized wrong
+in both the schematic and the layout, and the project's rise_window row, which
+holds the rise to 5 to 12 us, catches it at every corner (2.36 to 2.86 us,
+``signoff run signoff/tetrail.toml``). Once the array was drawn, the header
+fault could no longer move a simulated figure, because the rows simulate the
+extracted array. It now runs in the power_stage configuration, where LVS fails
+on it.
+
+Header array too far from its taps
+----------------------------------
+
+The first switch_array drawing stacked its four rows of 80 fingers inside one
+substrate ring. KLayout's deck flagged LU.2, because the inner rows had
+n-diffusion more than 15 um from a p-tap. A full-width tap bar now runs between
+the two pairs of rows and joins the ring.
+
+Header array DRC and extraction details
+---------------------------------------
+
+Magic's full DRC flagged the via1 end enclosure on the generator's 0.23 um
+met1 source and drain stripes, which are now widened to 0.32 um where via1
+lands, and an li.5 enclosure in the first draft. The dummy poly stripes at the
+row ends were first left floating, which gave the extraction eight floating
+nets. They are now tied to VSS through a poly contact and li to the tap above.

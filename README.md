@@ -26,10 +26,10 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 |---|---|---|
 | level_shifter | xschem leaf | xschem/level_shifter.sch |
 | bias_mirror | xschem leaf | xschem/bias_mirror.sch |
-| ramp_driver | xschem leaf | xschem/ramp_driver.sch |
-| switch_array | xschem leaf | xschem/switch_array.sch |
+| ramp_driver | xschem leaf, drawn | xschem/ramp_driver.sch, layout/ramp_driver.tcl |
+| switch_array | xschem leaf, drawn | xschem/switch_array.sch, layout/switch_array.tcl |
 | pg_comparator | xschem leaf | xschem/pg_comparator.sch |
-| power_stage | SPICE, ramp driver and header with rail metal | spice/power_stage.spice |
+| power_stage | SPICE, ramp driver and header with their rail straps | spice/power_stage.spice |
 | tetrail | SPICE, the analog macro | spice/tetrail.spice |
 | sequencer | SystemVerilog, run in ngspice's d_cosim | rtl/sequencer.sv |
 
@@ -51,42 +51,54 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 
 ## Results
 
-All figures are from schematic netlists (the five leaves netlisted by xschem, the levels above as SPICE, with junction areas and estimated wire loads), taken by `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot. The power-good rows hold 20 fixed-seed mismatch samples at each corner. Nothing is extracted yet.
+The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror and pg_comparator are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins, so signoff labels these rows as met on the schematic. The power-good rows hold 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
-| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.5 mV | 17.2 mV | ss_hot | met, schematic; extraction pending |
-| rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us | 7.3 us | 8.9 us | ss_hot | met |
-| inrush above the load | at most 1.5 mA | 0.18 mA | 0.22 mA | ff_hot | met |
-| turn-off to under 100 uA | at most 1 us | 0.015 us | 0.018 us | ss_hot | met |
+| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met, stage extracted |
+| drop of the power stage alone (`signoff run signoff/power_stage.toml`) | at most 40 mV | 6.4 mV | 14.2 mV | ss_hot | met, extracted |
+| rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us (designed window 5 to 12 us) | 7.6 us | 9.3 us | ss_hot | met, stage extracted |
+| inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met, stage extracted |
+| turn-off to under 100 uA | at most 1 us | 0.016 us | 0.019 us | ss_hot | met, stage extracted |
 | pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.2 % | ss_cold, sample 18 | met |
 | pg hysteresis on VSW | at least 20 mV | 73.3 mV | 49.8 mV | ss_cold, sample 19 | met |
 | pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met |
-| VSW under bounce, off | at most 20 mV | 0.014 mV | 0.081 mV | ff_hot | met |
+| VSW under bounce, off | at most 20 mV | 0.10 mV | 0.17 mV | ff_hot | met |
 | off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met; other corners recorded by a stretch row |
 | quiescent current, both supplies, load excluded | at most 15 uA at tt | 8.2 uA (ss_hot) | 9.0 uA at tt, 9.9 uA at ff_hot | tt | met; other corners recorded by a stretch row |
 | sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met (function_tt and function) |
-| VSW while supplies come up, off | at most 20 mV | 0.038 mV | 7.5 mV | ff_hot | met |
+| VSW while supplies come up, off | at most 20 mV | 0.60 mV | 9.6 mV | ff_hot | met |
 | pg assertions while supplies come up | 0 | 0 | 0 | every corner | met |
 | model rise time against the transistors | at most 15 % | | | | model not built |
 | sequencer bench, reset test, flow and slacks | 0 failures, no negative slack | | | | not built |
 
-Every row not met or not built is listed in `signoff/pending`. The verdict of the run is SIGNOFF OPEN, which is not a sign-off.
+The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner.
+
+| Cell | Size | Area | DRC | LVS |
+|---|---|---|---|---|
+| switch_array | 71.3 by 55.0 um | 3,931 um² | 0 errors | matched |
+| ramp_driver | 95.5 by 72.6 um | 6,933 um² | 0 errors | matched |
+
+![power stage](doc/power_stage.png)
+
+The picture is made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS, ramp_driver on the left and switch_array on the right. doc/corners.rst holds the runs outside the locked corners: every bench at thirteen crossings of process, supply, temperature and passives, and mismatch of the ramp and of the two supply detectors.
+
+Every row not met or not built is listed in `signoff/pending`. The verdict of the macro's run is SIGNOFF OPEN, which is not a sign-off.
 
 ## Use
 
 Two commands do everything on a fresh machine of the chip kind:
 
 ```
-make        # netlists, the sequencer, and every bench at the typical corner, with its table
+make        # netlists, layouts, the sequencer, and every bench at the typical corner, with its table
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make fs` runs the level-shifter block bench (benches/block_level_shifter.sp) on the kit's fs set at 1.62 V, 5.5 V and -40 °C, the worst latch contention, which the locked corners do not hold.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
 
-The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem with the sky130A kit under `$PDK_ROOT`, Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
+The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem and Magic with the sky130A kit under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` and `signoff/power_stage.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
 
-Two more plain decks are block benches kept for design work and run by hand from the project root: benches/block_level_shifter.sp and benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and `make test` runs it too.
+Two more plain decks are block benches kept for design work. benches/block_level_shifter.sp runs through signoff at any corner of the crossings configuration (`signoff sim crossings/crossings.toml block_level_shifter --corner fs_contention`). benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail, holds no transistor and runs with `ngspice -b` from the project root. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and tests/straps.tcl checks that the rail resistors of spice/power_stage.spice are the straps that layout/switch_array.tcl draws. `make test` runs both.
 
 ## Documents
 
@@ -94,3 +106,4 @@ Two more plain decks are block benches kept for design work and run by hand from
 |---|---|
 | doc/design_review.rst | review findings and the run that covers each |
 | doc/failures.rst | design failures met, with cause and fix |
+| doc/corners.rst | crossings outside the locked corners, and mismatch beyond power-good |
