@@ -58,6 +58,7 @@ crossings: netlists layout rtl
 # mirror legs and supply detectors under mismatch, at the corners worst for them
 mismatch: netlists layout rtl
 	signoff sim crossings/crossings.toml rise thresholds --corner ss_hot,ss_cold --samples 20 --out build/mismatch
+	signoff sim crossings/crossings.toml thresholds --corner ss_hot,ss_cold --samples 0 --out build/mismatch_nominal
 
 signoff: netlists layout rtl
 	tclsh scripts/signoff_all.tcl $(CONFIGS)

@@ -110,3 +110,41 @@ ff_hot_rc_high   2.68     1.22      0.395        0.025 V
 The detector column is the time from VCORE falling through half its level to
 ``on5`` falling, and the last column the highest ``on5`` while VDD5 comes up
 before VCORE.
+
+Mismatch beyond power-good
+--------------------------
+
+The locked power-good rows already sample mismatch at every corner. Matching
+also sets the ramp (the iramp leg of bias_mirror against its reference diode)
+and the two supply detectors, so we sample those too, 20 fixed-seed samples at
+ss_hot and at ss_cold, with
+
+::
+
+    make mismatch
+
+ss_hot gives the slowest ramp and ss_cold the highest detector thresholds, so
+each figure is sampled at the corner worst for it and at the other one for
+comparison. The rise comes from the rise bench, and the thresholds from
+benches/thresholds.sp, which ramps VDD5 at 25 mV/us under a present core rail
+and then brings VCORE back at 9 mV/us, and reads the supply at which
+``bias_ok`` rises and ``core_low`` falls through half of VDD5. The stage is
+extracted and the other leaves are schematics, as in the crossings.
+
+=========================  ========  ====================  ========  =========
+Figure                     Corner    20 samples            Sigma     Nominal
+=========================  ========  ====================  ========  =========
+rise (us)                  ss_hot    9.20 to 9.36          0.052     9.27
+rise (us)                  ss_cold   7.52 to 7.68          0.052     7.59
+bias_ok asserts (VDD5, V)  ss_cold   3.36 to 3.41          0.015     3.39
+bias_ok asserts (VDD5, V)  ss_hot    2.71 to 2.76          0.015     2.74
+core seen (VCORE, V)       ss_cold   1.06 to 1.10          0.010     1.08
+core seen (VCORE, V)       ss_hot    0.88 to 0.92          0.010     0.91
+=========================  ========  ====================  ========  =========
+
+Mismatch of every device, the mirror legs among them, moves the rise by about
+0.6 % (one sigma), far inside both the specification's 2 to 20 us and the
+project's 5 to 12 us. ``bias_ok`` asserts at least 1.09 V below the least VDD5
+of 4.5 V, and the core rail is seen at least 0.52 V below the least VCORE of
+1.62 V, so neither detector can hold the macro off inside the supply ranges. The nominal column is a run of the same
+benches without mismatch, which ``make mismatch`` also makes.

@@ -60,15 +60,15 @@ The macro's figures come from `signoff run signoff/tetrail.toml` at the four cor
 | rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us (designed window 5 to 12 us) | 7.6 us | 9.3 us | ss_hot | met, stage extracted |
 | inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met, stage extracted |
 | turn-off to under 100 uA | at most 1 us | 0.016 us | 0.019 us | ss_hot | met, stage extracted |
-| pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.2 % | ss_cold, sample 18 | met |
-| pg hysteresis on VSW | at least 20 mV | 73.3 mV | 49.8 mV | ss_cold, sample 19 | met |
-| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met |
-| VSW under bounce, off | at most 20 mV | 0.10 mV | 0.17 mV | ff_hot | met |
-| off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met; other corners recorded by a stretch row |
-| quiescent current, both supplies, load excluded | at most 15 uA at tt | 8.2 uA (ss_hot) | 9.0 uA at tt, 9.9 uA at ff_hot | tt | met; other corners recorded by a stretch row |
-| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met (function_tt and function) |
-| VSW while supplies come up, off | at most 20 mV | 0.60 mV | 9.6 mV | ff_hot | met |
-| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met |
+| pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.2 % | ss_cold, sample 18 | met, schematic |
+| pg hysteresis on VSW | at least 20 mV | 73.3 mV | 49.8 mV | ss_cold, sample 19 | met, schematic |
+| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met, stage extracted |
+| VSW under bounce, off | at most 20 mV | 0.10 mV | 0.17 mV | ff_hot | met, stage extracted |
+| off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met, stage extracted; other corners recorded by a stretch row |
+| quiescent current, both supplies, load excluded | at most 15 uA at tt | 8.2 uA (ss_hot) | 9.0 uA at tt, 9.9 uA at ff_hot | tt | met, stage extracted; other corners recorded by a stretch row |
+| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met, stage extracted (function_tt and function) |
+| VSW while supplies come up, off | at most 20 mV | 0.60 mV | 9.6 mV | ff_hot | met, stage extracted |
+| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met, stage extracted |
 | model rise time against the transistors | at most 15 % | | | | model not built |
 | sequencer bench, reset test, flow and slacks | 0 failures, no negative slack | | | | not built |
 
@@ -78,6 +78,7 @@ The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS:
 |---|---|---|---|---|
 | switch_array | 71.3 by 55.0 um | 3,931 um² | 0 errors | matched |
 | ramp_driver | 95.5 by 72.6 um | 6,933 um² | 0 errors | matched |
+| power stage, the two cells 4 um apart as in the picture | 171.0 by 72.6 um | about 12,400 um² | | |
 
 ![power stage](doc/power_stage.png)
 
