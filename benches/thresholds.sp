@@ -6,7 +6,8 @@ viref_en iref_en 0 1
 von on_in 0 0
 
 * VDD5 ramps up under a present core rail, then the core rail drops out and
-* ramps back at 9 mV/us, slow against the detector's 50 ns
+* ramps back at 9 mV/us, so the detector's delay of at most 0.5 us reads as
+* under 5 mV
 vdd5 VDD5 0 pwl(0 0 2u 0 202u {vdd5})
 vcore vcore_src 0 pwl(0 {vdd} 220u {vdd} 221u 0 230u 0 430u {vdd} 440u {vdd})
 
