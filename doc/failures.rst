@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix. Figures come from schematic runs.
+Each entry is a failure met while the macro was built, with its cause and the
+fix. Figures of the first cut come from schematic runs. Those after the power
+stage was drawn say where the stage was extracted.
 
 Level shifter output during a VDD5 ramp
 ---------------------------------------
@@ -113,7 +114,7 @@ replaced by a header entered with 8 units in place of 80, which failed the
 drop row (84 mV at tt). The C_ramp case is back as its own fault, sized wrong
 in both the schematic and the layout, and the project's rise_window row, which
 holds the rise to 5 to 12 us, catches it at every corner (2.36 to 2.86 us,
-``signoff run signoff/tetrail.toml``). Once the array was drawn, the header
+``signoff run signoff/tetrail.toml`` with the stage extracted). Once the array was drawn, the header
 fault could no longer move a simulated figure, because the rows simulate the
 extracted array. It now runs in the power_stage configuration, where LVS fails
 on it.
