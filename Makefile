@@ -10,13 +10,13 @@ LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DRAWN    := switch_array ramp_driver
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
-RTL      := rtl/sequencer.sv
+RTL      := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture rtl tt crossings mismatch test signoff pending unit clean
+.PHONY: all netlists layout picture rtl model logic flow tt crossings mismatch records plots pg_mismatch datasheet test signoff pending unit clean
 
-all: netlists layout rtl tt
+all: netlists layout rtl model tt
 
 netlists: $(NETLISTS)
 
@@ -45,10 +45,23 @@ rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s sequencer_cosim -o $@ $(RTL)
+
+model: build/model/tetrail.osdi
+
+build/model/tetrail.osdi: model/tetrail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# the sequencer's benches in Icarus, and its stock OpenROAD flow
+logic:
+	tclsh tb/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
 
 # every bench of the macro at the typical corner, with the table signoff leaves
-tt: netlists layout rtl
+tt: netlists layout rtl model
 	tclsh scripts/tt_table.tcl signoff/tetrail.toml
 
 # every bench once at the crossings outside the locked corners, fs contention too
@@ -60,7 +73,22 @@ mismatch: netlists layout rtl
 	signoff sim crossings/crossings.toml rise thresholds --corner ss_hot,ss_cold --samples 20 --out build/mismatch
 	signoff sim crossings/crossings.toml thresholds --corner ss_hot,ss_cold --samples 0 --out build/mismatch_nominal
 
-signoff: netlists layout rtl
+# model records of rise, inrush and drop against the domain's load
+records: netlists layout rtl model
+	tclsh model/records.tcl
+
+# datasheet curves need gnuplot (Debian's gnuplot-nox), which CI does not install
+plots: netlists layout rtl records
+	tclsh plots/plots.tcl
+	tclsh plots/plots.tcl drop
+
+# 100 mismatch samples of the power-good thresholds at tt and ss_cold
+pg_mismatch: netlists layout rtl
+	tclsh plots/pg_mismatch.tcl
+
+datasheet: plots pg_mismatch picture
+
+signoff: netlists layout rtl model
 	tclsh scripts/signoff_all.tcl $(CONFIGS)
 
 pending:
@@ -70,9 +98,11 @@ pending:
 unit:
 	tclsh tests/run_unit.tcl
 	tclsh tests/straps.tcl
+	tclsh tests/model_extract.tcl
+	tclsh tests/pg_stats.tcl
 
 # signoff, the pending list and the unit tests all run, and any failure fails
-test: netlists layout rtl
+test: netlists layout rtl model
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

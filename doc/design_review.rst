@@ -4,9 +4,7 @@ Design review findings
 The plan was reviewed twice before the circuits were built, by reading and hand
 calculation only. The first review (R1 to R10) was applied to the plan before any
 design work. The cases of the second review (S1 to S3) were checked against the
-built circuits and the sequencer. Each row names the run that covers it; a row
-that says "comes with" is covered by a part that is not built yet and stands in
-``signoff/pending`` until then.
+built circuits and the sequencer. Each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -104,17 +102,18 @@ that says "comes with" is covered by a part that is not built yet and stands in
      - high
      - ``enable`` passes its own two-flop synchroniser (two to three cycles of
        latency, at least 2 us low to be seen).
-     - ``top`` bench requests between clock edges; toggling at arbitrary phases
-       comes with the logic bench
+     - ``top`` bench requests between clock edges; ``logic`` bench cases
+       enable_rise_sweep, enable_fall_sweep and enable_pulse_sweep move the edge
+       across 37 phases of clk (tb/sequencer_tb.sv)
    * - S3
      - A one-cycle disable in RAMP as pg arrives left the old pg in the
        synchroniser, so OFF went back to RAMP, RAMP took the stale pg and SETTLE
        ended in FAULT.
      - high
      - OFF stays at least four cycles before it tests the synchronised pg.
-     - comes with the logic bench, which sweeps the disable across the arrival
-       of pg; a scratch Icarus sweep of 1830 phases, not kept in the project,
-       ended every case in ON, and 220 of them in FAULT with the wait removed
+     - ``logic`` bench case disable_across_pg: a one-cycle disable from five
+       cycles before to five after pg rises, at eight phases of clk, 88 runs,
+       each ending in ON with no fault (tb/sequencer_tb.sv)
    * - L1
      - In layout/switch_array.tcl the loop that stacks met3, via2 and via3 from
        the vd straps to each row's drain bus starts one row late, so the drains

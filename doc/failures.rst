@@ -135,3 +135,47 @@ met1 source and drain stripes, which are now widened to 0.32 um where via1
 lands, and an li.5 enclosure in the first draft. The dummy poly stripes at the
 row ends were first left floating, which gave the extraction eight floating
 nets. They are now tied to VSS through a poly contact and li to the tap above.
+
+Model bench measures voided on a second pass
+--------------------------------------------
+
+The first model bench put ``run`` in each deck's control block. In batch mode
+ngspice then simulated twice, and on the second pass the ``param`` measures of
+the rise bench printed ``failed``, so a measure came out twice. Each
+parameter deck now gives its analysis as a control command and has no
+analysis line of its own, and the rise decks keep the bench's own ``.tran``
+with no ``run``. The log reader fails on a measure printed twice or not at
+all.
+
+Model gate settled above VDD5
+-----------------------------
+
+The model's ramp current first fell to zero through a softplus of the headroom
+to VDD5, which never reaches zero. In a DC solution with the switch on, only
+gmin held the gate, and it settled about 0.3 V above VDD5, which would have
+read a drop about 10 % low in the model's drop record. The headroom is now a
+tanh of the voltage to VDD5 that passes through zero, so the gate stops at VDD5
+as the mirror's PMOS output does.
+
+Rail metal of the model taken from a slow ramp
+----------------------------------------------
+
+The first cut took the rail metal from the settled drop at the end of the
+transistor rise run, less the header's own resistance. Under the bias-mirror
+fault the ramp is three times slower, the rail has not settled by then and the
+figure comes out wrong or negative, which would have stopped the bench instead
+of failing a row. The model bench now simulates the four rail resistors of
+spice/power_stage.spice and spice/tetrail.spice alone at the corner, and it
+fails if one of them is missing.
+
+Singular matrix at the model's first operating point
+----------------------------------------------------
+
+At ss_cold, ss_hot and ff_hot the model's rise deck warned of a singular matrix
+at VSW before gmin stepping found the operating point. The deck with the tt
+models in place of the ss ones gives no warning, so the kit's buffers on the
+``on`` and ``pg`` pins are part of the cause. Adding 1 nS of junction leakage
+from VSW to VSS in the model did not remove it. The model bench now treats a
+singular matrix that gmin stepping gets past as a warning, and it still fails
+on any error, time-step failure or aborted run. The rise figures of the
+model agree with the transistors to 3.9 to 4.4 % at every corner.

@@ -7,8 +7,13 @@
 // later, we turn the switch off and hold fault until enable is withdrawn.
 
 module sequencer (
-    input  logic [3:0] in,
-    output logic [2:0] out
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    input  logic pg,
+    output logic on,
+    output logic iso_n,
+    output logic fault
 );
 
   localparam int OFF_CYCLES = 4;
@@ -29,12 +34,6 @@ module sequencer (
     DRAIN  = 3'd4,
     FAULT  = 3'd5
   } state_t;
-
-  logic clk, rst_n, enable, pg;
-  logic on, iso_n, fault;
-
-  assign {clk, rst_n, enable, pg} = in;
-  assign out = {on, iso_n, fault};
 
   // Input synchronisers
   // enable comes from core logic on another clock, so the state register acts on it two

@@ -64,19 +64,7 @@ proc differences {layout model} {
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-set passed 0
-set failed 0
-
-proc report {ok name detail} {
-    upvar passed passed failed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
+source [file join $here harness.tcl]
 
 # the project's own pair must agree
 if {[catch {differences [file join $root layout switch_array.tcl] [file join $root spice power_stage.spice]} found]} {
@@ -102,5 +90,4 @@ foreach {name layout model} {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

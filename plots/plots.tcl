@@ -1,0 +1,240 @@
+# Datasheet plots from the transistor runs, or from the model's sweep with the argument drop
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root plots stats.tcl]
+
+set corners {tt ss_cold ss_hot ff_hot}
+set out build/plots
+set pictures doc/plots
+set drop_data build/model/records/drop.txt
+set stage_cells {switch_array ramp_driver}
+
+# Okabe-Ito colours, one for each corner
+set colours {#000000 #0072b2 #d55e00 #009e73}
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+# numeric rows of a whitespace table, after an optional header of names
+proc read_rows {path columns {names {}}} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set rows {}
+    set header [llength $names]
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$header} {
+            if {[string tolower [join $line " "]] ne [string tolower [join $names " "]]} {
+                fail "$path: header '$line', expected '[join $names " "]'"
+            }
+            set header 0
+            continue
+        }
+        if {[llength $line] != $columns} {
+            fail "$path: '$line' has [llength $line] columns, expected $columns"
+        }
+        foreach field $line {
+            if {![stats::number $field]} {
+                fail "$path: '$field' is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 2} {
+        fail "$path holds [llength $rows] rows of data"
+    }
+    return $rows
+}
+
+proc write_rows {path rows} {
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+proc figure {bench corner name} {
+    global out
+    if {[catch {stats::figure [file join $out spec $bench $corner run.log] $name} value]} {
+        fail $value
+    }
+    return $value
+}
+
+proc gnuplot {name script} {
+    global out pictures
+    set path [file join $out $name.gp]
+    set picture [file join $pictures $name.png]
+    set handle [open $path w]
+    puts $handle "set terminal pngcairo size 640,400 font \"sans,9\" noenhanced"
+    puts $handle "set output \"$picture\""
+    puts $handle "set grid lc rgb \"#d8d8d8\""
+    puts $handle $script
+    close $handle
+
+    file delete $picture
+    if {[catch {exec gnuplot $path >@ stdout 2>@ stderr} message]} {
+        fail "gnuplot $path failed: $message"
+    }
+    if {![file exists $picture] || [file size $picture] == 0} {
+        fail "gnuplot $path wrote no $picture"
+    }
+    puts "wrote $picture ([file size $picture] bytes)"
+}
+
+# plot clause for one data file per corner
+proc corner_lines {pattern using dash {titles {}}} {
+    global corners colours
+    set clauses {}
+    foreach corner $corners colour $colours {
+        set title [expr {[dict exists $titles $corner] ? "title \"[dict get $titles $corner]\"" : "notitle"}]
+        lappend clauses "\"[format $pattern $corner]\" using $using with lines lw 1.5 dt $dash lc rgb \"$colour\" $title"
+    }
+    return $clauses
+}
+
+proc transistor_plots {} {
+    global corners out pictures stage_cells
+
+    set command [list signoff sim plots/plots.toml plot_rise plot_pg iq \
+        --corner [join $corners ,] --samples 0 -j 3 --out $out]
+    puts "running: $command"
+    if {[catch {exec {*}$command 2>@1} output]} {
+        puts $output
+        fail "signoff sim failed"
+    }
+    puts $output
+
+    # The stage is extracted unless signoff names it among the schematics.
+    set schematics {}
+    regexp -line {Schematic of ([^;]*);} $output -> schematics
+    set stage "schematic and extracted stage"
+    foreach cell $stage_cells {
+        if {[string first $cell $schematics] >= 0} {
+            set stage "schematic stage"
+        }
+    }
+    set where [join $corners " "]
+    file mkdir $pictures
+
+    # turn-on
+    set titles {}
+    foreach corner $corners {
+        set rows {}
+        foreach row [read_rows [file join $out spec plot_rise $corner rise.txt] 3 {time v(VSW) v(xdut.gate)}] {
+            lassign $row time vsw gate
+            lappend rows [list [expr {$time * 1e6}] $vsw $gate]
+        }
+        write_rows [file join $out rise_$corner.dat] $rows
+        dict set titles $corner [format "%s, rise %.1f us" $corner [figure plot_rise $corner rise_us]]
+    }
+    set lines [concat \
+        {{NaN with lines lw 1.5 dt 1 lc rgb "#606060" title "VSW"}} \
+        {{NaN with lines lw 1.5 dt 2 lc rgb "#606060" title "gate"}} \
+        [corner_lines $out/rise_%s.dat 1:2 1 $titles] \
+        [corner_lines $out/rise_%s.dat 1:3 2]]
+    gnuplot rise [join [list \
+        "set title \"Turn-on into 1 nF and 10 mA, on rising at 1 us\\n$stage, signoff sim plot_rise, $where\"" \
+        "set xlabel \"time (us)\"" \
+        "set ylabel \"voltage (V)\"" \
+        "set xrange \[0:30\]" \
+        "set yrange \[0:6\]" \
+        "set key top left" \
+        "plot [join $lines {, }]"] \n]
+
+    # power-good transfer
+    set titles {}
+    foreach corner $corners {
+        write_rows [file join $out pg_$corner.dat] \
+            [read_rows [file join $out spec plot_pg $corner pg.txt] 3 {time vsw_pct v(pg)}]
+        dict set titles $corner [format "%s, rises at %.1f %%, hysteresis %.0f mV" $corner \
+            [figure plot_pg $corner rise_pct] [figure plot_pg $corner hyst_mv]]
+    }
+    set rise [figure plot_pg tt rise_pct]
+    set fall [figure plot_pg tt fall_pct]
+    gnuplot pg_transfer [join [list \
+        "set title \"Power-good against VSW, slow triangle\\nschematic, signoff sim plot_pg, $where\"" \
+        "set xlabel \"VSW / VCORE (%)\"" \
+        "set ylabel \"pg (V)\"" \
+        "set xrange \[84:96\]" \
+        "set yrange \[-0.2:2.8\]" \
+        "set key top left" \
+        "set style arrow 1 head filled size screen 0.012,25 lw 1.5 lc rgb \"#606060\"" \
+        "set arrow from [expr {$rise + 0.3}],0.5 to [expr {$rise + 0.3}],1.1 arrowstyle 1" \
+        "set arrow from [expr {$fall - 0.3}],1.1 to [expr {$fall - 0.3}],0.5 arrowstyle 1" \
+        "set label \"rising\" at [expr {$rise + 0.5}],0.8 left" \
+        "set label \"falling\" at [expr {$fall - 0.5}],0.8 right" \
+        "plot [join [corner_lines $out/pg_%s.dat 2:3 1 $titles] {, }]"] \n]
+
+    # quiescent current
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach name {idd5_off idd5_on icore_off icore_on} {
+            lappend row [format %.4f [expr {abs([figure iq $corner $name]) * 1e6}]]
+        }
+        lappend rows $row
+    }
+    write_rows [file join $out iq.dat] $rows
+    gnuplot iq [join [list \
+        "set title \"Quiescent current, load excluded\\n$stage, signoff sim iq, $where\"" \
+        "set ylabel \"current (uA)\"" \
+        "set yrange \[0:*\]" \
+        "set style data histograms" \
+        "set style histogram clustered gap 1" \
+        "set style fill pattern border -1" \
+        "set boxwidth 0.9" \
+        "set key top left" \
+        "set grid noxtics ytics" \
+        "plot \"$out/iq.dat\" using 2:xtic(1) fs pattern 0 lc rgb \"#000000\" title \"VDD5 off\", \
+            \"\" using 3 fs pattern 2 lc rgb \"#000000\" title \"VDD5 on\", \
+            \"\" using 4 fs solid 0.35 lc rgb \"#0072b2\" title \"VCORE off\", \
+            \"\" using 5 fs solid 0.8 lc rgb \"#0072b2\" title \"VCORE on\""] \n]
+}
+
+proc drop_plot {} {
+    global drop_data out pictures
+    if {![file exists $drop_data]} {
+        fail "$drop_data is missing: run make records first"
+    }
+    set rows [read_rows $drop_data 3]
+    file mkdir $out $pictures
+    gnuplot drop [join [list \
+        "set title \"On-state drop against load current\\nVerilog-A model with parameters from signoff sim model, make records\"" \
+        "set xlabel \"load current (mA)\"" \
+        "set ylabel \"drop (mV)\"" \
+        "set xrange \[0:20\]" \
+        "set yrange \[0:*\]" \
+        "set key top left" \
+        "set grid" \
+        "plot \"$drop_data\" using 1:2 with lines lw 1.5 lc rgb \"#000000\" title \"tt\", \
+            \"\" using 1:3 with lines lw 1.5 lc rgb \"#d55e00\" title \"ss\\_hot\""] \n]
+}
+
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not installed (apt-get install gnuplot-nox)"
+}
+
+switch -- [lindex $argv 0] {
+    "" {
+        transistor_plots
+    }
+    drop {
+        drop_plot
+    }
+    default {
+        fail "unknown step '[lindex $argv 0]': give no argument, or drop"
+    }
+}

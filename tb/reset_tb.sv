@@ -1,0 +1,262 @@
+`timescale 1ns / 1ps
+
+// Unknown-output test of the sequencer from power-up and through reset
+
+module reset_tb;
+
+  localparam real PERIOD = 1000.0;
+  localparam int SYNC_EDGES = 3;
+  localparam int PG_DELAY = 8;
+  localparam int RUN_CYCLES = 10000;
+
+  // Left unknown at time zero
+  logic clk, rst_n, enable, pg;
+  logic on, iso_n, fault;
+
+  sequencer dut (
+      .clk,
+      .rst_n,
+      .enable,
+      .pg,
+      .on,
+      .iso_n,
+      .fault
+  );
+
+  // Clock, started by the first case
+  bit clock_run;
+
+  initial begin
+    wait (clock_run);
+    clk = 1'b0;
+    forever #(PERIOD / 2) clk = ~clk;
+  end
+
+  // Stand-in power stage
+  // pg rises PG_DELAY cycles after on and falls in the cycle after on falls. It moves on the
+  // falling clock edge, away from the edge the sequencer samples on.
+  bit pg_model;
+  bit pg_blocked;
+  int ramp_cycles;
+
+  always @(negedge clk)
+    if (pg_model) begin
+      if (on === 1'b1 && !pg_blocked) begin
+        if (ramp_cycles < PG_DELAY) ramp_cycles++;
+      end else ramp_cycles = 0;
+      pg = (ramp_cycles >= PG_DELAY);
+    end
+
+  // Sampling
+  // Icarus returns 1 from $isunknown on a concatenation even when every bit is known, so each
+  // output is passed in on its own.
+  string case_name = "power_up";
+  string first_unknown;
+  int case_samples;
+  int case_unknowns;
+  int unknowns;
+  bit watching;
+
+  task automatic check_output(input string name, input logic value, input string after);
+    if ($isunknown(value)) begin
+      if (case_unknowns == 0)
+        first_unknown = $sformatf("%s %b at %.1f ns after a %s", name, value, $realtime, after);
+      case_unknowns++;
+      unknowns++;
+    end
+  endtask
+
+  task automatic sample(input string after);
+    case_samples++;
+    check_output("on", on, after);
+    check_output("iso_n", iso_n, after);
+    check_output("fault", fault, after);
+  endtask
+
+  always @(clk)
+    if (watching) begin
+      #1;
+      sample("clock edge");
+    end
+
+  always @(rst_n)
+    if (watching) begin
+      #1;
+      sample("reset edge");
+    end
+
+  // Watchdog
+  int cycles;
+
+  always @(posedge clk) begin
+    cycles++;
+    if (cycles > RUN_CYCLES) begin
+      $display("case %s: FAIL watchdog, still running after %0d cycles", case_name, RUN_CYCLES);
+      $fatal(1, "watchdog ended the run");
+    end
+  end
+
+  // Case bookkeeping
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_samples = 0;
+    case_unknowns = 0;
+    first_unknown = "";
+  endtask
+
+  task automatic end_case();
+    if (case_samples == 0) begin
+      $display("case %s: FAIL no samples taken", case_name);
+      $fatal(1, "case without samples");
+    end
+    if (case_unknowns == 0) $display("case %s: pass", case_name);
+    else $display("case %s: FAIL %0d unknown samples, first %s", case_name, case_unknowns,
+                  first_unknown);
+  endtask
+
+  // A case that cannot bring the sequencer to its state has checked nothing, so it ends the run.
+  task automatic setup_failed(input string what);
+    $display("case %s: FAIL %s", case_name, what);
+    $fatal(1, "bench could not set up the case");
+  endtask
+
+  task automatic wait_outputs(input logic [2:0] want, input int limit, input string what);
+    repeat (limit) begin
+      @(negedge clk);
+      if ({on, iso_n, fault} === want) return;
+    end
+    setup_failed({what, " not reached"});
+  endtask
+
+  task automatic restart();
+    @(negedge clk);
+    rst_n = 1'b0;
+    enable = 1'b0;
+    pg_blocked = 1'b0;
+    repeat (2) @(posedge clk);
+    #300 rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+  endtask
+
+  // Brings the sequencer into a state and returns just after the edge that entered it.
+  task automatic enter(input string state);
+    if (state == "ramp" || state == "settle" || state == "on" || state == "drain") begin
+      @(posedge clk);
+      #300 enable = 1'b1;
+      repeat (SYNC_EDGES) @(posedge clk);
+    end
+    if (state == "ramp") begin
+      @(posedge clk);
+    end else if (state == "settle") begin
+      wait_outputs(3'b100, 5, "RAMP");
+      repeat (PG_DELAY + 5) @(posedge clk);
+      if (pg !== 1'b1) setup_failed("pg not high in SETTLE");
+    end else if (state == "on" || state == "drain") begin
+      wait_outputs(3'b110, PG_DELAY + 30, "ON");
+      @(posedge clk);
+    end
+    if (state == "drain") begin
+      #300 enable = 1'b0;
+      repeat (SYNC_EDGES) @(posedge clk);
+    end else if (state == "fault") begin
+      pg_blocked = 1'b1;
+      @(posedge clk);
+      #300 enable = 1'b1;
+      wait_outputs(3'b001, 80, "FAULT");
+      @(posedge clk);
+    end
+  endtask
+
+  // Cases
+  task automatic case_power_up();
+    begin_case("power_up");
+    watching = 1'b1;
+    #100 rst_n = 1'b0;
+    #400 clock_run = 1'b1;
+    repeat (4) @(posedge clk);
+    end_case();
+  endtask
+
+  task automatic case_reset_inputs();
+    logic levels[4] = '{1'b0, 1'b1, 1'bx, 1'bz};
+    begin_case("reset_inputs");
+    foreach (levels[enable_level])
+      foreach (levels[pg_level]) begin
+        @(posedge clk);
+        #300;
+        enable = levels[enable_level];
+        pg = levels[pg_level];
+        repeat (2) @(posedge clk);
+      end
+    end_case();
+  endtask
+
+  task automatic case_release_inputs();
+    real phases[4] = '{0.0, 0.5, 500.0, 999.5};
+    begin_case("release_inputs");
+    foreach (phases[phase])
+      for (int levels = 0; levels < 4; levels++) begin
+        @(negedge clk);
+        rst_n = 1'b0;
+        enable = levels[1];
+        pg = levels[0];
+        repeat (2) @(posedge clk);
+        #(phases[phase]) rst_n = 1'b1;
+        repeat (30) @(posedge clk);
+      end
+    end_case();
+  endtask
+
+  task automatic case_sequence();
+    begin_case("sequence_after_release");
+    pg_model = 1'b1;
+    restart();
+    #300 enable = 1'b1;
+    wait_outputs(3'b110, PG_DELAY + 30, "ON");
+    enable = 1'b0;
+    wait_outputs(3'b000, 10, "OFF after DRAIN");
+    pg_blocked = 1'b1;
+    enable = 1'b1;
+    wait_outputs(3'b001, 80, "FAULT");
+    enable = 1'b0;
+    wait_outputs(3'b000, 10, "OFF after FAULT");
+    end_case();
+  endtask
+
+  task automatic case_reset_in(input string state, input logic [2:0] want);
+    real phases[5] = '{0.5, 250.0, 500.0, 750.0, 999.5};
+    begin_case({"reset_in_", state});
+    foreach (phases[phase]) begin
+      restart();
+      enter(state);
+      #(phases[phase]);
+      if ({on, iso_n, fault} !== want) setup_failed({state, " not reached"});
+      rst_n = 1'b0;
+      enable = 1'b1;
+      pg_blocked = 1'b0;
+      repeat (2) @(posedge clk);
+      #300 rst_n = 1'b1;
+      wait_outputs(3'b110, PG_DELAY + 30, "ON after reset");
+      enable = 1'b0;
+      wait_outputs(3'b000, 10, "OFF");
+    end
+    end_case();
+  endtask
+
+  // Sequence
+  initial begin
+    case_power_up();
+    case_reset_inputs();
+    case_release_inputs();
+    case_sequence();
+    case_reset_in("ramp", 3'b100);
+    case_reset_in("settle", 3'b100);
+    case_reset_in("on", 3'b110);
+    case_reset_in("drain", 3'b100);
+    case_reset_in("fault", 3'b001);
+
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule

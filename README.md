@@ -31,27 +31,14 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 | pg_comparator | xschem leaf | xschem/pg_comparator.sch |
 | power_stage | SPICE, ramp driver and header with their rail straps | spice/power_stage.spice |
 | tetrail | SPICE, the analog macro | spice/tetrail.spice |
-| sequencer | SystemVerilog, run in ngspice's d_cosim | rtl/sequencer.sv |
+| sequencer | SystemVerilog, run in ngspice's d_cosim through rtl/sequencer_cosim.sv | rtl/sequencer.sv |
+| model | Verilog-A model of the macro, compiled by OpenVAF | model/tetrail.va |
 
-## Ports
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| VDD5 | supply | 4.5 to 5.5 V | gate drive, level shifter, bias, comparator |
-| VCORE | supply | 1.62 to 1.98 V | switched rail input, dividers, pg output gates |
-| VSW | output | VCORE less the drop | switched peripheral rail, 10 mA |
-| VSS | ground | 0 V | substrate and return |
-| IREF | input | about 1.3 V below VDD5 | 1 uA sunk by the bench from a PMOS diode |
-| on | input | VCORE logic | high turns the switch on (from the sequencer) |
-| pg | output | VCORE logic | high while VSW is above about 92 % of VCORE, with about 60 mV of hysteresis |
-| enable | input | VCORE logic, asynchronous | sequencer request, a level. It passes a two-flop synchroniser, so it acts 2 to 3 clk cycles later and must stay low for at least 2 us (two cycles) to be seen |
-| clk, rst_n | input | VCORE logic | 1 MHz clock, active-low asynchronous reset |
-| iso_n | output | VCORE logic | low holds the domain's isolation. It goes high 18 to 19 cycles after pg |
-| fault | output | VCORE logic | pg did not arrive within 64 cycles, or was lost. Cleared by taking enable low |
+Pins, the power-up and power-down sequence with its timing, the electrical characteristics with their curves, and what changed from the 65 nm switch are in doc/datasheet.rst.
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror and pg_comparator are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins, so signoff labels these rows as met on the schematic. The power-good rows hold 20 fixed-seed mismatch samples at each corner.
+The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot, which ends in SIGNOFF PASS. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror and pg_comparator are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins, so signoff labels these rows as met on the schematic. The power-good rows hold 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -69,8 +56,15 @@ The macro's figures come from `signoff run signoff/tetrail.toml` at the four cor
 | sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met, stage extracted (function_tt and function) |
 | VSW while supplies come up, off | at most 20 mV | 0.60 mV | 9.6 mV | ff_hot | met, stage extracted |
 | pg assertions while supplies come up | 0 | 0 | 0 | every corner | met, stage extracted |
-| model rise time against the transistors | at most 15 % | | | | model not built |
-| sequencer bench, reset test, flow and slacks | 0 failures, no negative slack | | | | not built |
+| model rise time against the transistors | at most 15 % | 3.86 % | 4.43 % | ff_hot | met, model against the extracted stage |
+| model rise, parameters from the blocks | 5 to 12 us (project row) | 7.89 us | 9.62 us | ss_hot | met, model |
+| failed checks in the sequencer bench | 0 | 0 | 0 | Icarus | met |
+| unknown outputs after reset | 0 | 0 | 0 | Icarus | met |
+| routing and antenna violations | 0 | 0 | 0 | stock OpenROAD flow, sky130hd | met |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 9.75 ns | 9.40 ns | slow | met, routed, OpenRCX |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.66 ns | 0.20 ns | fast | met, routed, OpenRCX |
+
+Five planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window), two iramp legs wired to itail in bias_mirror (model_rise_window, the model's own rise, 24 to 29 us) and SETTLE one cycle short in the sequencer (logic_bench, 3 failed checks).
 
 The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner.
 
@@ -84,27 +78,31 @@ The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS:
 
 The picture is made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS, ramp_driver on the left and switch_array on the right. doc/corners.rst holds the runs outside the locked corners: every bench at thirteen crossings of process, supply, temperature and passives, and mismatch of the ramp and of the two supply detectors.
 
-Every row not met or not built is listed in `signoff/pending`. The verdict of the macro's run is SIGNOFF OPEN, which is not a sign-off.
+Every row of the specification is built and met, so `signoff/pending` is empty. Both configurations end in SIGNOFF PASS.
 
 ## Use
 
 Two commands do everything on a fresh machine of the chip kind:
 
 ```
-make        # netlists, layouts, the sequencer, and every bench at the typical corner, with its table
+make        # netlists, layouts, the sequencer, the model, and every bench at the typical corner, with its table
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
 Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
 
-The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem and Magic with the sky130A kit under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` and `signoff/power_stage.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
+The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt and ss_hot, over 0.1 to 10 nF and 0 to 20 mA of load and writes doc/records/model_rise.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
-Two more plain decks are block benches kept for design work. benches/block_level_shifter.sp runs through signoff at any corner of the crossings configuration (`signoff sim crossings/crossings.toml block_level_shifter --corner fs_contention`). benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail, holds no transistor and runs with `ngspice -b` from the project root. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and tests/straps.tcl checks that the rail resistors of spice/power_stage.spice are the straps that layout/switch_array.tcl draws. `make test` runs both.
+The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem and Magic with the sky130A kit under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` and `signoff/power_stage.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
+
+Two more plain decks are block benches kept for design work. benches/block_level_shifter.sp runs through signoff at any corner of the crossings configuration (`signoff sim crossings/crossings.toml block_level_shifter --corner fs_contention`). benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail, holds no transistor and runs with `ngspice -b` from the project root. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and tests/straps.tcl checks that the rail resistors of spice/power_stage.spice are the straps that layout/switch_array.tcl draws. tests/model_extract.tcl runs the model bench's log reader and header fit on known answers, and tests/pg_stats.tcl the statistics of the pg mismatch record. `make test` runs all four.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | pins, sequence, electrical characteristics, curves, records and the changes from the 65 nm switch |
+| doc/records/ | model records and the pg mismatch record, each generated by the make target it names |
 | doc/design_review.rst | review findings and the run that covers each |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/corners.rst | crossings outside the locked corners, and mismatch beyond power-good |
