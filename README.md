@@ -64,7 +64,7 @@ The macro's figures come from `signoff run signoff/tetrail.toml` at the four cor
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 9.75 ns | 9.40 ns | slow | met, routed, OpenRCX |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.66 ns | 0.20 ns | fast | met, routed, OpenRCX |
 
-Five planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window), two iramp legs wired to itail in bias_mirror (model_rise_window, the model's own rise, 24 to 29 us) and SETTLE one cycle short in the sequencer (logic_bench, 3 failed checks).
+Five planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window), two iramp legs wired to itail in bias_mirror (model_rise_window, the model's own rise, 23.7 to 28.9 us) and SETTLE one cycle short in the sequencer (logic_bench, 3 failed checks).
 
 The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner.
 
