@@ -42,9 +42,9 @@ from IREF, and the 1 MHz clock.
                               VSS
 
 The domain's decoupling sets the inrush. At the designed slope, 1 nF draws
-0.19 mA above the load while the rail rises, and about 8 nF reaches the
-specification's 1.5 mA (model records below). A larger decoupling needs a
-slower ramp.
+0.19 mA above the load while the rail rises (0.21 mA at ff_hot), so the
+specification's 1.5 mA is reached at about 7 nF at ff_hot and 8 nF at tt
+(model records below). A larger decoupling needs a slower ramp.
 
 Pins
 ----
