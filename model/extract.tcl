@@ -15,6 +15,15 @@ proc extract::write_text {path text} {
     close $channel
 }
 
+# A decimal number as ngspice prints it. Tcl's own test would also take hex,
+# NaN and Inf, none of which a measure should ever hand us.
+proc extract::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
 # measures from an ngspice log
 # Every name asked for must appear once as "name = number"; a missing, repeated
 # or garbled value is an error, because a failed measure must never become a
@@ -31,7 +40,7 @@ proc extract::measures {text names} {
         if {[dict exists $found $name]} {
             error "measure $name printed twice"
         }
-        if {![string is double -strict $value] || $value eq "NaN" || [string match -nocase *inf* $value]} {
+        if {![number $value]} {
             error "measure $name is not a number: $value"
         }
         dict set found $name [expr {double($value)}]

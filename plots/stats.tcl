@@ -1,34 +1,19 @@
 # Figures read from ngspice logs, and their sample statistics
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] model extract.tcl]
+
 namespace eval stats {}
 
-# A decimal number as ngspice prints it. Tcl's own test would also take hex,
-# NaN and Inf, none of which a measure should ever hand us.
 proc stats::number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < 1e300}]
+    extract::number $text
 }
 
 # value of "NAME = number" in a log, which must be printed exactly once
 proc stats::figure {path name} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set found [regexp -all -inline -line "^\\s*[string tolower $name]\\s*=\\s*(\\S*)" [string tolower $text]]
-    if {![llength $found]} {
-        error "$path: no value of $name"
+    if {[catch {extract::measures [extract::read_text $path] [list $name]} values]} {
+        error "$path: $values"
     }
-    if {[llength $found] > 2} {
-        error "$path: $name is printed more than once"
-    }
-    set value [lindex $found 1]
-    if {![number $value]} {
-        error "$path: $name reads '$value', not a number"
-    }
-    return $value
+    dict get $values $name
 }
 
 # count, mean, sample standard deviation (n - 1), minimum and maximum
