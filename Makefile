@@ -6,7 +6,7 @@ export PDK
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator
+LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator oc_sense
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DRAWN    := switch_array ramp_driver
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)

@@ -14,6 +14,7 @@ cdomain VSW 0 1n
 
 .tran 20n 60u
 .include measure/drop.meas
+.include measure/gate.meas
 
 .control
 set num_threads=1

@@ -14,6 +14,7 @@ biref IREF 0 i={iref}*v(iref_en)*min(1, max(v(IREF), 0)/0.3)
 
 ron on_in on_a 1k
 xon_buf on_a 0 0 vcore_src vcore_src on sky130_fd_sc_hd__buf_2
-xdut on pg IREF VDD5 VCORE VSW 0 tetrail
+xdut on pg IREF VDD5 VCORE VSW 0 oc tetrail
+coc oc 0 5f
 xpg_buf pg 0 0 vcore_src vcore_src pg_out sky130_fd_sc_hd__buf_1
 cpg_out pg_out 0 5f

@@ -10,10 +10,10 @@ vcore vcore_src 0 {vdd}
 * Requests change between clock edges on purpose.
 vclk clk_in 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 vrst rst_in 0 pwl(0 0 3u 0 3.001u {vdd})
-ven en_in 0 pwl(0 0 5.3u 0 5.301u {vdd} 50.3u {vdd} 50.301u 0 60.3u 0 60.301u {vdd}
-+ 105.3u {vdd} 105.301u 0 106.3u 0 106.301u {vdd} 155.3u {vdd} 155.301u 0
-+ 165.3u 0 165.301u {vdd} 245.3u {vdd} 245.301u 0)
-viref_en iref_en 0 pwl(0 1 160u 1 160.01u 0)
+ven en_in 0 pwl(0 0 5.3u 0 5.301u {vdd} 61.3u {vdd} 61.301u 0 72.3u 0 72.301u {vdd}
++ 127.3u {vdd} 127.301u 0 128.3u 0 128.301u {vdd} 188.3u {vdd} 188.301u 0
++ 198.3u 0 198.301u {vdd} 273.3u {vdd} 273.301u 0)
+viref_en iref_en 0 pwl(0 1 193u 1 193.01u 0)
 
 * core-domain drivers and receivers of the sequencer
 rclk clk_in clk_a 1k
@@ -22,25 +22,27 @@ rrst rst_in rst_a 1k
 xrst_buf rst_a 0 0 vcore_src vcore_src rst_n sky130_fd_sc_hd__buf_1
 ren en_in en_a 1k
 xen_buf en_a 0 0 vcore_src vcore_src enable sky130_fd_sc_hd__buf_1
+xoc_buf oc 0 0 vcore_src vcore_src oc_out sky130_fd_sc_hd__buf_1
 
-abridge_in [clk rst_n enable pg_out] [clk_d rst_d en_d pg_d] to_logic
+abridge_in [clk rst_n enable pg_out oc_out] [clk_d rst_d en_d pg_d oc_d] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
-aseq [clk_d rst_d en_d pg_d] [on_d iso_d fault_d] sequencer
+aseq [clk_d rst_d en_d pg_d oc_d] [on_d iso_d fault_d fault_oc_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-abridge_out [on_d iso_d fault_d] [on_in iso_n fault] to_analog
+abridge_out [on_d iso_d fault_d fault_oc_d] [on_in iso_n fault fault_oc] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * isolation of one domain output, which reads high while the domain is powered
 xiso VSW iso_n 0 0 vcore_src vcore_src iso_x sky130_fd_sc_hd__lpflow_inputiso0n_1
 ciso_x iso_x 0 5f
 cfault fault 0 5f
+cfault_oc fault_oc 0 5f
 
 * 10 mA sink with a 0.1 V knee, on for the whole run
 vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
 
-.tran 20n 250u
+.tran 20n 278u
 
 .include measure/top.meas
 

@@ -4,7 +4,10 @@ Design review findings
 The plan was reviewed twice before the circuits were built, by reading and hand
 calculation only. The first review (R1 to R10) was applied to the plan before any
 design work. The cases of the second review (S1 to S3) were checked against the
-built circuits and the sequencer. Each row names the run that covers it.
+built circuits and the sequencer. The overcurrent trip, the low-power off state,
+the ramp rates and the drawing of the whole macro had a review of their own (P1
+to P5) before they were designed. Each row names the run that covers it, and
+the rows of P4 and P5 say that their work is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +131,56 @@ built circuits and the sequencer. Each row names the run that covers it.
      - The fault tests/faults/header_eight_units.patch runs against the drawn
        array.
      - ``signoff run signoff/power_stage.toml``, LVS fails on switch_array
+   * - P1
+     - Enable, disable, enable. Once the bias is gated off, the sense source
+       would keep about 1.6 V for milliseconds while VSW falls to 0 V, so the
+       trip comparator would see a trip at the next turn-on and every turn-on
+       after the first would end in FAULT.
+     - high
+     - An NMOS in oc_sense clamps the sense source to VSS while ``on5`` is low,
+       and the trip latch is held in reset from the start of each on period
+       until ``bias_ok`` is high.
+     - ``top_fault`` bench, case C (enable back two cycles after ``on`` falls,
+       ON with no trip), row top_fault
+   * - P2
+     - With the bias gated, OFF's wait for pg to fall passes at once. A rail
+       still charged (a large decoupling, or a floating idle rail) gives pg
+       3.5 us into RAMP, and the load would be released while the gate is
+       still far below VSW plus a threshold.
+     - high
+     - RAMP accepts pg only after 32 cycles. That covers the bias start and
+       the gate's climb to within 0.5 V of VDD5, which takes longest at
+       ss_cold (VDD5 at 5.5 V), not at ss_hot as planned (doc/failures.rst).
+     - ``drop`` bench figure gate_us, row ramp_least (at most 32 us at every
+       corner); ``logic`` bench case ramp_least_time
+   * - P3
+     - A 1 ohm short in ON. pg falls through the tap filter at about the time
+       the trip fires, and a latch cleared by ``on`` falling would never report
+       the trip when the sequencer saw the pg loss first.
+     - medium
+     - The latch holds until the next on period starts. FAULT sets
+       ``fault_oc`` whenever the synchronised ``oc`` is high, and RAMP acts on
+       ``oc`` only after its first four cycles.
+     - ``logic`` bench cases on_trip_after_pg_lost and stale_trip;
+       ``top_fault`` bench, case A, row top_fault
+   * - P4
+     - The planned slow ramp rates gave 15 to 40 us into 1 nF against the
+       specification's 2 to 20 us.
+     - medium
+     - Rates of 3, 6, 2 and 1.6 uA, each to be held to 2 to 20 us at every
+       corner.
+     - Not built yet. The selectable ramp rate and its ``rise_modes`` bench
+       come with the next step of the macro.
+   * - P5
+     - Once the macro's rails are drawn and extracted for capacitance only, the
+       drop and trip rows would run on ideal metal.
+     - medium
+     - The rail nets are to be extracted with resistance, or carried as kit
+       metal resistors computed from the drawn rails, with a test that fails
+       when the two disagree.
+     - Not built yet. The macro's rails are not drawn, and spice/tetrail.spice
+       still carries them as estimated res_generic_m3 and res_generic_m4
+       straps.
 
 The crossings of ``make crossings`` (fs and sf at both temperatures with both
 supplies high and both low, ss cold with the least gate drive, ff hot with both

@@ -179,3 +179,63 @@ from VSW to VSS in the model did not remove it. The model bench now treats a
 singular matrix that gmin stepping gets past as a warning, and it still fails
 on any error, time-step failure or aborted run. The rise figures of the
 model agree with the transistors to 3.9 to 4.4 % at every corner.
+
+Least RAMP time short at ss_cold
+--------------------------------
+
+RAMP was first given 26 cycles before it accepts pg, sized from the gate's
+climb at ss_hot, the corner with the least gate drive. The ``drop`` bench's
+gate_us (from ``on`` to the gate within 0.5 V of VDD5, bias start included)
+read 22.1 us at ss_hot, 23.5 us at tt, 24.1 us at ff_hot and 28.5 us at
+ss_cold (schematic leaves, stage extracted). ss_cold has VDD5 at 5.5 V, so the
+gate has 1 V more to climb at the same ramp current, and 26 cycles would have
+let the load onto a rail whose header was not yet fully on. RAMP now waits 32
+cycles, and the project row ramp_least holds gate_us to at most 32 us at every
+corner.
+
+Trip sense inside the drawn stage
+---------------------------------
+
+oc_sense was first instantiated in spice/power_stage.spice, beside the array
+whose straps it senses. power_stage is also the drawn block with its own
+sign-off, and with an undrawn leaf inside it signoff simulates that leaf from
+its schematic, so the stage's drop row, locked as an extracted figure, could
+no longer be met there. oc_sense now sits in spice/tetrail.spice and reaches the
+array's drain and source straps through two new ports of power_stage (``vd``
+and ``vs``), so the comparison still leaves the rail metal out and the stage's
+own sign-off is unchanged. It moves into the stage when it is drawn beside the
+array.
+
+Every turn-on tripped at once
+-----------------------------
+
+The first cut of oc_sense set its latch at every turn-on (oc_trip read
+0.03 mA at tt). ``bias_ok`` rose about 1.8 us after ``on``, before the trip
+comparator had settled. Its tail current arrived before the sense mirror had
+charged its long 1/20 gates, so the first stage swung towards a trip, and with
+equal inputs only the 11 nA of the built-in offset pulled it back, which took
+about 2 us. The second stage, not yet biased, flipped and the latch set. The
+fix arms the latch about 2 us after the bias is up (a copy of the second
+stage's load charges a 6 by 6 um MIM capacitor, which is emptied while off, and
+the armed node is a fourth device in the set stack), makes the sense mirror
+0.5/5 so that it settles within the bias start, and gives the second stage a
+0.42/2 device that the first stage charges quickly.
+
+Trip and on-state current too high
+----------------------------------
+
+With the sense and tail legs of bias_mirror at W = 1.4 and 1.2 the on-state
+current at tt was 9.93 uA against the 10 uA budget, and the trip sat at 61 to
+73 mA. Narrow legs carry more than their width suggests (W = 1.4 gave 0.22 uA,
+not 0.175 uA), and the comparator's built-in offset of about 9 mV adds about
+12 mA to the trip. The legs are now W = 1 (isense, 0.17 uA, doubled into I_s)
+and W = 0.8 (itrip, 0.14 uA), which gives 9.66 uA on and a trip of 52.8 to
+59.0 mA over the corners (oc_trip bench, schematic leaves, stage extracted).
+
+Trip comparator offset above its budget
+---------------------------------------
+
+The plan allowed the trip comparator 8 mV of offset at 3 sigma. The 20-sample
+runs of oc_trip give a trip sigma of 5.5 mA at tt and 7.2 mA at ss_cold, which
+is about 12 mV at 3 sigma at the array's 0.76 ohm. The trip still stays inside
+25 to 100 mA in every sample (42.3 to 68.5 mA), so the pair was left at 6/3 um.

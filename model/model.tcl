@@ -105,7 +105,7 @@ set body "
 vdd5 VDD5 0 $vdd5
 vcore VCORE 0 $vdd
 biref IREF 0 i=1u*min(1, max(v(IREF), 0)/0.3)
-xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok bias_mirror
+xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 bias_mirror
 vramp iramp 0 [expr {$vdd5 / 2.0}]
 vtail itail 0 [expr {$vdd5 / 2.0}]
 vbias ibias 0 [expr {$vdd5 / 2.0}]
@@ -199,7 +199,7 @@ vrail VSW 0 $vs_mid
 vdd5 VDD5 0 $vdd5
 vonb onb5 0 0
 iramp VDD5 iramp 3u
-xstage onb5 iramp gate VCORE VSW VDD5 0 power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs power_stage
 "
 set control {
 ac lin 1 100k 100k
@@ -225,11 +225,11 @@ vdd5 VDD5 0 $vdd5
 vsense vcore_src VCORE 0
 vcore vcore_src 0 $vdd
 biref IREF 0 i=1u*min(1, max(v(IREF), 0)/0.3)
-xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok bias_mirror
+xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 bias_mirror
 vtail itail 0 [expr {$vdd5 / 2.0}]
 vbias ibias 0 [expr {$vdd5 / 2.0}]
 vonb onb5 0 pwl(0 $vdd5 1u $vdd5 1.001u 0 60u 0 60.001u $vdd5)
-xstage onb5 iramp gate VCORE VSW VDD5 0 power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs power_stage
 vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
@@ -261,7 +261,8 @@ extract::write_text [file join $dir tetrail_model.spice] $card
 
 # model rise, the same bench with the model in the macro's place
 set model_body [regsub -all -line {^\.include .*/spice/(power_stage|tetrail)\.spice$} $rise_body {}]
-if {![regsub -line {^xdut (.*) tetrail$} $model_body {ndut \1 tetrail_model} model_body]} {
+# The model has no oc pin yet, so the bench's oc node is held at VSS.
+if {![regsub -line {^xdut (.*) oc tetrail$} $model_body "ndut \\1 tetrail_model\nvoc_model oc 0 0" model_body]} {
     puts stderr "model: the rise bench has no xdut line to replace"
     exit 1
 }

@@ -7,10 +7,10 @@ Vcore VCORE 0 {vdd}
 Vdd5 VDD5 0 {vdd5}
 Iref IREF 0 1u
 
-* the ramp leg is parked at VDD5, as with the ramp switch open
-Xbias IREF VDD5 VCORE 0 VDD5 itail ibias bias_ok bias_mirror
+* the ramp and trip legs are parked at VDD5, and the bias is on
+Xbias IREF VDD5 VCORE 0 VDD5 itail ibias bias_ok VDD5 VDD5 VDD5 0 bias_mirror
 * core_low is held off
-Xdut vsw VCORE itail ibias bias_ok VDD5 0 pg 0 pg_comparator
+Xdut vsw VCORE itail ibias bias_ok VDD5 0 pg 0 VDD5 pg_comparator
 Xload pg 0 0 VCORE VCORE pg_buf sky130_fd_sc_hd__buf_1
 
 * triangle of benches/pg.sp, slow through both trip windows

@@ -1,27 +1,35 @@
 `timescale 1ns / 1ps
 
 // Power sequencer for the header switch, on the 1 MHz clock of the core domain.
-// An enable request turns the switch on (on), which starts the gate ramp. Isolation is
-// released (iso_n) once power-good has held for 16 cycles, and it is taken back one cycle
-// before the switch opens. When power-good does not arrive within 64 cycles, or is lost
-// later, we turn the switch off and hold fault until enable is withdrawn.
+// An enable request turns the switch on (on) to start the gate ramp, which lasts at least
+// 32 cycles before power-good is accepted. Isolation is released (iso_n) once power-good has
+// then held for 16 cycles, and it is taken back one cycle before the switch opens. A missing
+// or lost power-good or an overcurrent trip (oc) turns the switch off and holds fault, with
+// fault_oc for a trip, until enable is withdrawn.
 
 module sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
     input  logic pg,
+    input  logic oc,
     output logic on,
     output logic iso_n,
-    output logic fault
+    output logic fault,
+    output logic fault_oc
 );
 
   localparam int OFF_CYCLES = 4;
+  localparam int OC_BLANK_CYCLES = 4;
+  // bias start and the gate's climb to within 0.5 V of VDD5 at every corner (drop.gate_us)
+  localparam int RAMP_LEAST_CYCLES = 32;
   localparam int RAMP_CYCLES = 64;
   localparam int SETTLE_CYCLES = 16;
   localparam int COUNT_BITS = $clog2(RAMP_CYCLES);
 
   localparam logic [COUNT_BITS-1:0] OFF_LAST = COUNT_BITS'(OFF_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] OC_BLANK_END = COUNT_BITS'(OC_BLANK_CYCLES);
+  localparam logic [COUNT_BITS-1:0] RAMP_LEAST_LAST = COUNT_BITS'(RAMP_LEAST_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] RAMP_LAST = COUNT_BITS'(RAMP_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
@@ -41,6 +49,7 @@ module sequencer (
   // spans a clk period plus setup and hold, so we ask for at least 2 us low.
   logic enable_meta, enable_sync;
   logic pg_meta, pg_sync;
+  logic oc_meta, oc_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -48,18 +57,24 @@ module sequencer (
       enable_sync <= 1'b0;
       pg_meta <= 1'b0;
       pg_sync <= 1'b0;
+      oc_meta <= 1'b0;
+      oc_sync <= 1'b0;
     end else begin
       enable_meta <= enable;
       enable_sync <= enable_meta;
       pg_meta <= pg;
       pg_sync <= pg_meta;
+      oc_meta <= oc;
+      oc_sync <= oc_meta;
     end
   end
 
   // Next state
   // A disable request wins over every other exit. OFF waits OFF_CYCLES before it looks at
   // pg, because a pg from the last on period can still sit in the synchroniser and RAMP
-  // would take it for a new one.
+  // would take it for a new one. The trip latch in the analog macro is cleared only when
+  // the next on period starts, so RAMP ignores oc for its first OC_BLANK_CYCLES for the
+  // same reason.
   state_t state, state_next;
   logic [COUNT_BITS-1:0] count;
 
@@ -70,15 +85,16 @@ module sequencer (
         if (enable_sync && !pg_sync && count >= OFF_LAST) state_next = RAMP;
       RAMP:
         if (!enable_sync) state_next = OFF;
-        else if (pg_sync) state_next = SETTLE;
+        else if (oc_sync && count >= OC_BLANK_END) state_next = FAULT;
+        else if (pg_sync && count >= RAMP_LEAST_LAST) state_next = SETTLE;
         else if (count == RAMP_LAST) state_next = FAULT;
       SETTLE:
         if (!enable_sync) state_next = OFF;
-        else if (!pg_sync) state_next = FAULT;
+        else if (!pg_sync || oc_sync) state_next = FAULT;
         else if (count == SETTLE_LAST) state_next = ON;
       ON:
         if (!enable_sync) state_next = DRAIN;
-        else if (!pg_sync) state_next = FAULT;
+        else if (!pg_sync || oc_sync) state_next = FAULT;
       // a new request waits in OFF
       DRAIN:
         state_next = OFF;
@@ -92,7 +108,8 @@ module sequencer (
   // State, cycle count and outputs
   // rst_n is released without a synchroniser. The first edge after release moves only the
   // synchroniser flops and the lowest count bit, so a flop that leaves reset one edge late
-  // does no harm.
+  // does no harm. fault_oc is kept once set, so a trip that follows a pg loss into FAULT
+  // still shows.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= OFF;
@@ -100,6 +117,7 @@ module sequencer (
       on <= 1'b0;
       iso_n <= 1'b0;
       fault <= 1'b0;
+      fault_oc <= 1'b0;
     end else begin
       state <= state_next;
       if (state_next != state) count <= '0;
@@ -108,6 +126,7 @@ module sequencer (
           || (state_next == DRAIN);
       iso_n <= (state_next == ON);
       fault <= (state_next == FAULT);
+      fault_oc <= (state_next == FAULT) && (oc_sync || fault_oc);
     end
   end
 

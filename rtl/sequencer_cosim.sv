@@ -2,18 +2,20 @@
 
 // d_cosim keeps port order only for one input and one output vector
 module sequencer_cosim (
-    input  logic [3:0] in,
-    output logic [2:0] out
+    input  logic [4:0] in,
+    output logic [3:0] out
 );
 
   sequencer core (
-      .clk   (in[3]),
-      .rst_n (in[2]),
-      .enable(in[1]),
-      .pg    (in[0]),
-      .on    (out[2]),
-      .iso_n (out[1]),
-      .fault (out[0])
+      .clk     (in[4]),
+      .rst_n   (in[3]),
+      .enable  (in[2]),
+      .pg      (in[1]),
+      .oc      (in[0]),
+      .on      (out[3]),
+      .iso_n   (out[2]),
+      .fault   (out[1]),
+      .fault_oc(out[0])
   );
 
 endmodule

@@ -2,7 +2,7 @@
 # and keeps signoff's table and each bench's figures in build/crossings.
 # With the argument "table" it only writes the figures again from the last run.
 set config crossings/crossings.toml
-set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top block_level_shifter}
+set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top oc_trip short_on short_start top_fault block_level_shifter}
 set out build/crossings
 set table_only [expr {[lindex $argv 0] eq "table"}]
 set cores [expr {[string is integer -strict [lindex $argv 0]] ? [lindex $argv 0] : 6}]
@@ -52,6 +52,9 @@ set columns {
     pg_rise_nominal % pg_rise pg_hysteresis_nominal mV pg_hyst
     bounce_off_rail mV bounce_rail leakage uA leak quiescent uA iq
     startup_rail mV startup_rail function {} sequence
+    iq_off_every_corner uA iq_off ramp_least us gate oc_trip mA trip
+    short_on us short_on short_start_peak mA start_peak short_start_off us start_off
+    top_fault {} fault_ok
 }
 set handle [open [file join $out runs spec values.csv]]
 gets $handle

@@ -1,6 +1,6 @@
 * power_stage: ramp driver and header array with their rail straps
 
-.subckt power_stage onb5 iramp gate VCORE VSW VDD5 VSS
+.subckt power_stage onb5 iramp gate VCORE VSW VDD5 VSS vd vs
 xdriver onb5 iramp gate vsw_int VDD5 VSS ramp_driver
 xheader gate vd vs VSS switch_array
 

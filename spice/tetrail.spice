@@ -1,10 +1,15 @@
 * tetrail: the analog macro
 
-.subckt tetrail on pg IREF VDD5 VCORE VSW VSS
+.subckt tetrail on pg IREF VDD5 VCORE VSW VSS oc
 xshift on VCORE VDD5 VSS on5 onb5 core_low level_shifter
-xbias IREF VDD5 VCORE VSS iramp itail ibias bias_ok bias_mirror
-xstage onb5 iramp gate vcore_stage vsw_stage VDD5 VSS power_stage
-xpg VSW VCORE itail ibias bias_ok VDD5 VSS pg core_low pg_comparator
+xbias IREF VDD5 VCORE VSS iramp itail ibias bias_ok isense itrip on5 onb5 bias_mirror
+xstage onb5_drv iramp gate vcore_stage vsw_stage VDD5 VSS vd vs power_stage
+
+* The trip senses the array at its drain and source straps (vd, vs), so the
+* rail metal stays out of the comparison. It sits outside power_stage, which is
+* the drawn block with a sign-off of its own, until it is drawn beside the array.
+xsense on5 onb5 bias_ok isense itrip gate vd vs onb5_drv oc VCORE VDD5 VSS oc_sense
+xpg VSW VCORE itail ibias bias_ok VDD5 VSS pg core_low on5 pg_comparator
 
 * Rail routes from the macro pins to the stage headers, not drawn yet: the
 * 95 um from pin to array centre of a 120 um macro, less the 23.5 um that the
@@ -20,6 +25,10 @@ cw_core_low core_low VSS 20f
 cw_itail itail VSS 20f
 cw_ibias ibias VSS 20f
 cw_bias_ok bias_ok VSS 20f
+cw_isense isense VSS 20f
+cw_itrip itrip VSS 20f
+cw_onb5_drv onb5_drv VSS 20f
+cw_oc oc VSS 20f
 cw_on on VSS 10f
 cw_pg pg VSS 10f
 .ends tetrail

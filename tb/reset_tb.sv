@@ -7,20 +7,24 @@ module reset_tb;
   localparam real PERIOD = 1000.0;
   localparam int SYNC_EDGES = 3;
   localparam int PG_DELAY = 8;
+  localparam int RAMP_LEAST_CYCLES = 32;
+  localparam int ON_CYCLES = 60;  // from enable to ON, with the least ramp time
   localparam int RUN_CYCLES = 10000;
 
   // Left unknown at time zero
-  logic clk, rst_n, enable, pg;
-  logic on, iso_n, fault;
+  logic clk, rst_n, enable, pg, oc;
+  logic on, iso_n, fault, fault_oc;
 
   sequencer dut (
       .clk,
       .rst_n,
       .enable,
       .pg,
+      .oc,
       .on,
       .iso_n,
-      .fault
+      .fault,
+      .fault_oc
   );
 
   // Clock, started by the first case
@@ -33,18 +37,26 @@ module reset_tb;
   end
 
   // Stand-in power stage
-  // pg rises PG_DELAY cycles after on and falls in the cycle after on falls. It moves on the
-  // falling clock edge, away from the edge the sequencer samples on.
-  bit pg_model;
+  // pg rises PG_DELAY cycles after on and falls in the cycle after on falls. oc is set by an
+  // overload while on is high, holds through OFF and clears in the first cycle of the next
+  // on period. Both move on the falling clock edge, away from the edge the sequencer
+  // samples on.
+  bit stage_model;
   bit pg_blocked;
+  bit overload;
   int ramp_cycles;
+  logic on_before;
 
   always @(negedge clk)
-    if (pg_model) begin
+    if (stage_model) begin
       if (on === 1'b1 && !pg_blocked) begin
         if (ramp_cycles < PG_DELAY) ramp_cycles++;
       end else ramp_cycles = 0;
       pg = (ramp_cycles >= PG_DELAY);
+
+      if (on === 1'b1 && on_before !== 1'b1) oc = 1'b0;
+      else if (on === 1'b1 && overload) oc = 1'b1;
+      on_before = on;
     end
 
   // Sampling
@@ -71,6 +83,7 @@ module reset_tb;
     check_output("on", on, after);
     check_output("iso_n", iso_n, after);
     check_output("fault", fault, after);
+    check_output("fault_oc", fault_oc, after);
   endtask
 
   always @(clk)
@@ -120,10 +133,10 @@ module reset_tb;
     $fatal(1, "bench could not set up the case");
   endtask
 
-  task automatic wait_outputs(input logic [2:0] want, input int limit, input string what);
+  task automatic wait_outputs(input logic [3:0] want, input int limit, input string what);
     repeat (limit) begin
       @(negedge clk);
-      if ({on, iso_n, fault} === want) return;
+      if ({on, iso_n, fault, fault_oc} === want) return;
     end
     setup_failed({what, " not reached"});
   endtask
@@ -133,6 +146,8 @@ module reset_tb;
     rst_n = 1'b0;
     enable = 1'b0;
     pg_blocked = 1'b0;
+    overload = 1'b0;
+    oc = 1'b0;
     repeat (2) @(posedge clk);
     #300 rst_n = 1'b1;
     repeat (2) @(posedge clk);
@@ -140,7 +155,8 @@ module reset_tb;
 
   // Brings the sequencer into a state and returns just after the edge that entered it.
   task automatic enter(input string state);
-    if (state == "ramp" || state == "settle" || state == "on" || state == "drain") begin
+    if (state == "ramp" || state == "settle" || state == "on" || state == "drain"
+        || state == "trip") begin
       @(posedge clk);
       #300 enable = 1'b1;
       repeat (SYNC_EDGES) @(posedge clk);
@@ -148,21 +164,25 @@ module reset_tb;
     if (state == "ramp") begin
       @(posedge clk);
     end else if (state == "settle") begin
-      wait_outputs(3'b100, 5, "RAMP");
-      repeat (PG_DELAY + 5) @(posedge clk);
+      wait_outputs(4'b1000, 5, "RAMP");
+      repeat (RAMP_LEAST_CYCLES + 4) @(posedge clk);
       if (pg !== 1'b1) setup_failed("pg not high in SETTLE");
-    end else if (state == "on" || state == "drain") begin
-      wait_outputs(3'b110, PG_DELAY + 30, "ON");
+    end else if (state == "on" || state == "drain" || state == "trip") begin
+      wait_outputs(4'b1100, ON_CYCLES, "ON");
       @(posedge clk);
     end
     if (state == "drain") begin
       #300 enable = 1'b0;
       repeat (SYNC_EDGES) @(posedge clk);
+    end else if (state == "trip") begin
+      #300 overload = 1'b1;
+      wait_outputs(4'b0011, SYNC_EDGES + 2, "FAULT on a trip");
+      @(posedge clk);
     end else if (state == "fault") begin
       pg_blocked = 1'b1;
       @(posedge clk);
       #300 enable = 1'b1;
-      wait_outputs(3'b001, 80, "FAULT");
+      wait_outputs(4'b0010, 80, "FAULT");
       @(posedge clk);
     end
   endtask
@@ -181,13 +201,15 @@ module reset_tb;
     logic levels[4] = '{1'b0, 1'b1, 1'bx, 1'bz};
     begin_case("reset_inputs");
     foreach (levels[enable_level])
-      foreach (levels[pg_level]) begin
-        @(posedge clk);
-        #300;
-        enable = levels[enable_level];
-        pg = levels[pg_level];
-        repeat (2) @(posedge clk);
-      end
+      foreach (levels[pg_level])
+        foreach (levels[oc_level]) begin
+          @(posedge clk);
+          #300;
+          enable = levels[enable_level];
+          pg = levels[pg_level];
+          oc = levels[oc_level];
+          repeat (2) @(posedge clk);
+        end
     end_case();
   endtask
 
@@ -195,11 +217,12 @@ module reset_tb;
     real phases[4] = '{0.0, 0.5, 500.0, 999.5};
     begin_case("release_inputs");
     foreach (phases[phase])
-      for (int levels = 0; levels < 4; levels++) begin
+      for (int levels = 0; levels < 8; levels++) begin
         @(negedge clk);
         rst_n = 1'b0;
-        enable = levels[1];
-        pg = levels[0];
+        enable = levels[2];
+        pg = levels[1];
+        oc = levels[0];
         repeat (2) @(posedge clk);
         #(phases[phase]) rst_n = 1'b1;
         repeat (30) @(posedge clk);
@@ -209,36 +232,51 @@ module reset_tb;
 
   task automatic case_sequence();
     begin_case("sequence_after_release");
-    pg_model = 1'b1;
+    stage_model = 1'b1;
     restart();
     #300 enable = 1'b1;
-    wait_outputs(3'b110, PG_DELAY + 30, "ON");
+    wait_outputs(4'b1100, ON_CYCLES, "ON");
     enable = 1'b0;
-    wait_outputs(3'b000, 10, "OFF after DRAIN");
+    wait_outputs(4'b0000, 10, "OFF after DRAIN");
     pg_blocked = 1'b1;
     enable = 1'b1;
-    wait_outputs(3'b001, 80, "FAULT");
+    wait_outputs(4'b0010, 80, "FAULT");
     enable = 1'b0;
-    wait_outputs(3'b000, 10, "OFF after FAULT");
+    wait_outputs(4'b0000, 10, "OFF after FAULT");
+
+    // trip, then a new period with the trip still latched
+    pg_blocked = 1'b0;
+    enable = 1'b1;
+    wait_outputs(4'b1100, ON_CYCLES, "ON");
+    overload = 1'b1;
+    wait_outputs(4'b0011, 10, "FAULT on a trip");
+    overload = 1'b0;
+    enable = 1'b0;
+    wait_outputs(4'b0000, 10, "OFF after the trip");
+    enable = 1'b1;
+    wait_outputs(4'b1100, ON_CYCLES, "ON after the trip");
+    enable = 1'b0;
+    wait_outputs(4'b0000, 10, "OFF");
     end_case();
   endtask
 
-  task automatic case_reset_in(input string state, input logic [2:0] want);
+  task automatic case_reset_in(input string state, input logic [3:0] want);
     real phases[5] = '{0.5, 250.0, 500.0, 750.0, 999.5};
     begin_case({"reset_in_", state});
     foreach (phases[phase]) begin
       restart();
       enter(state);
       #(phases[phase]);
-      if ({on, iso_n, fault} !== want) setup_failed({state, " not reached"});
+      if ({on, iso_n, fault, fault_oc} !== want) setup_failed({state, " not reached"});
       rst_n = 1'b0;
       enable = 1'b1;
       pg_blocked = 1'b0;
+      overload = 1'b0;
       repeat (2) @(posedge clk);
       #300 rst_n = 1'b1;
-      wait_outputs(3'b110, PG_DELAY + 30, "ON after reset");
+      wait_outputs(4'b1100, ON_CYCLES, "ON after reset");
       enable = 1'b0;
-      wait_outputs(3'b000, 10, "OFF");
+      wait_outputs(4'b0000, 10, "OFF");
     end
     end_case();
   endtask
@@ -249,11 +287,12 @@ module reset_tb;
     case_reset_inputs();
     case_release_inputs();
     case_sequence();
-    case_reset_in("ramp", 3'b100);
-    case_reset_in("settle", 3'b100);
-    case_reset_in("on", 3'b110);
-    case_reset_in("drain", 3'b100);
-    case_reset_in("fault", 3'b001);
+    case_reset_in("ramp", 4'b1000);
+    case_reset_in("settle", 4'b1000);
+    case_reset_in("on", 4'b1100);
+    case_reset_in("drain", 4'b1000);
+    case_reset_in("fault", 4'b0010);
+    case_reset_in("trip", 4'b0011);
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;

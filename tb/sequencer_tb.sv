@@ -7,9 +7,11 @@ module sequencer_tb;
   localparam real PERIOD = 1000.0;
   localparam int SYNC_EDGES = 3;
   localparam int OFF_CYCLES = 4;
+  localparam int OC_BLANK_CYCLES = 4;
+  localparam int RAMP_LEAST_CYCLES = 32;
   localparam int RAMP_CYCLES = 64;
   localparam int SETTLE_CYCLES = 16;
-  localparam int CASE_CYCLES = 20000;
+  localparam int CASE_CYCLES = 40000;
 
   localparam real VDD = 1.8;
   localparam real PG_RISE = 0.9 * VDD;
@@ -18,27 +20,32 @@ module sequencer_tb;
   localparam real FALL_SLOPE = 0.01;  // 10 mA into 1 nF
   localparam real PULL_SLOPE = 0.05;
   localparam real STEP = 10.0;
+  localparam real OC_CLEAR_DELAY = 200.0;
 
-  // {on, iso_n, fault}
-  localparam logic [2:0] OUT_OFF = 3'b000;
-  localparam logic [2:0] OUT_RAMP = 3'b100;  // also SETTLE and DRAIN
-  localparam logic [2:0] OUT_ON = 3'b110;
-  localparam logic [2:0] OUT_FAULT = 3'b001;
+  // {on, iso_n, fault, fault_oc}
+  localparam logic [3:0] OUT_OFF = 4'b0000;
+  localparam logic [3:0] OUT_RAMP = 4'b1000;  // also SETTLE and DRAIN
+  localparam logic [3:0] OUT_ON = 4'b1100;
+  localparam logic [3:0] OUT_FAULT = 4'b0010;
+  localparam logic [3:0] OUT_TRIP = 4'b0011;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic enable = 1'b0;
   logic pg = 1'b0;
-  logic on, iso_n, fault;
+  logic oc = 1'b0;
+  logic on, iso_n, fault, fault_oc;
 
   sequencer dut (
       .clk,
       .rst_n,
       .enable,
       .pg,
+      .oc,
       .on,
       .iso_n,
-      .fault
+      .fault,
+      .fault_oc
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -61,8 +68,16 @@ module sequencer_tb;
   bit rail_stuck;  // the gate never ramps, so pg never comes
   bit rail_pulled;  // rail shorted to ground
   bit rail_held;  // rail kept up with the switch open
+  bit overload;  // load above the trip level
 
-  // The rail steps 3 ns off the 10 ns grid, so pg never moves on a clock edge.
+  // Trip latch
+  // An overload sets oc while the switch is on. The latch holds through OFF and clears
+  // oc_clear_delay after on rises again, and a trip cannot set it before then.
+  real oc_clear_delay = OC_CLEAR_DELAY;
+  real oc_clear_at = -1.0;
+  logic on_step = 1'b0;
+
+  // The stage steps 3 ns off the 10 ns grid, so pg and oc never move on a clock edge.
   initial begin
     #3;
     forever begin
@@ -74,12 +89,21 @@ module sequencer_tb;
       if (vsw < 0.0) vsw = 0.0;
       if (vsw >= PG_RISE) pg = 1'b1;
       else if (vsw < PG_FALL) pg = 1'b0;
+
+      if (on === 1'b1 && on_step !== 1'b1) oc_clear_at = $realtime + oc_clear_delay;
+      on_step = on;
+      if (oc_clear_at >= 0.0 && $realtime >= oc_clear_at) begin
+        oc = 1'b0;
+        oc_clear_at = -1.0;
+      end
+      if (on === 1'b1 && overload && oc_clear_at < 0.0) oc = 1'b1;
       #(STEP);
     end
   end
 
   // Output events
   int on_rise, on_fall, iso_rise, iso_fall, fault_rise, fault_fall, pg_rise, pg_fall;
+  int fault_oc_rise, fault_oc_fall, oc_rise, oc_fall;
 
   task automatic clear_events();
     on_rise = -1;
@@ -90,6 +114,10 @@ module sequencer_tb;
     fault_fall = -1;
     pg_rise = -1;
     pg_fall = -1;
+    fault_oc_rise = -1;
+    fault_oc_fall = -1;
+    oc_rise = -1;
+    oc_fall = -1;
   endtask
 
   always @(posedge on) if (on_rise < 0) on_rise = edges();
@@ -100,6 +128,10 @@ module sequencer_tb;
   always @(negedge fault) if (fault_fall < 0) fault_fall = edges();
   always @(posedge pg) if (pg_rise < 0) pg_rise = edges();
   always @(negedge pg) if (pg_fall < 0) pg_fall = edges();
+  always @(posedge fault_oc) if (fault_oc_rise < 0) fault_oc_rise = edges();
+  always @(negedge fault_oc) if (fault_oc_fall < 0) fault_oc_fall = edges();
+  always @(posedge oc) if (oc_rise < 0) oc_rise = edges();
+  always @(negedge oc) if (oc_fall < 0) oc_fall = edges();
 
   // Case bookkeeping
   string case_name = "start";
@@ -144,12 +176,15 @@ module sequencer_tb;
   // Invariants and watchdog
   // The block reads the values held up to each rising edge, before the edge updates them.
   // iso_n may stay high for the synchroniser delay after pg falls, so it is checked against
-  // pg three edges back. On the pg-lost exit the table drops on and iso_n at the same edge,
-  // so that exit and reset are exempt from the isolation order check. Icarus returns 1 from
-  // $isunknown on a concatenation even when every bit is known, so each output is tested alone.
+  // pg three edges back, and a rise of fault_oc against oc in the same way. On the exits to
+  // FAULT the table drops on and iso_n at the same edge, so those exits and reset are exempt
+  // from the isolation order check. Icarus returns 1 from $isunknown on a concatenation even
+  // when every bit is known, so each output is tested alone.
   logic [2:0] pg_history = '0;
+  logic [2:0] oc_history = '0;
   logic on_before = 1'b0;
   logic iso_before = 1'b0;
+  logic fault_oc_before = 1'b0;
   bit reset_between;
   bit outputs_known;
 
@@ -162,19 +197,25 @@ module sequencer_tb;
     end
 
     if (outputs_known) begin
-      if ($isunknown(on) || $isunknown(iso_n) || $isunknown(fault)) invariant("outputs unknown");
+      if ($isunknown(on) || $isunknown(iso_n) || $isunknown(fault) || $isunknown(fault_oc))
+        invariant("outputs unknown");
       if (iso_n === 1'b1 && (on !== 1'b1 || pg_history[2] !== 1'b1))
         invariant("iso_n high without on and pg");
       if (on === 1'b1 && fault === 1'b1) invariant("on and fault high together");
+      if (fault_oc === 1'b1 && fault !== 1'b1) invariant("fault_oc high without fault");
+      if (fault_oc === 1'b1 && fault_oc_before !== 1'b1 && oc_history[2] !== 1'b1)
+        invariant("fault_oc rose without oc");
       if (on_before === 1'b1 && on === 1'b0 && iso_before === 1'b1 && fault !== 1'b1
           && !reset_between)
         invariant("on fell in the same cycle as iso_n");
-      if (rst_n === 1'b0 && {on, iso_n, fault} !== OUT_OFF) invariant("outputs not off in reset");
+      if (rst_n === 1'b0 && outputs() !== OUT_OFF) invariant("outputs not off in reset");
     end
 
     pg_history = {pg_history[1:0], pg};
+    oc_history = {oc_history[1:0], oc};
     on_before = on;
     iso_before = iso_n;
+    fault_oc_before = fault_oc;
     reset_between = 1'b0;
   end
 
@@ -187,6 +228,10 @@ module sequencer_tb;
     rail_pulled = 1'b0;
     rail_held = 1'b0;
     rise_slope = RISE_SLOPE;
+    overload = 1'b0;
+    oc = 1'b0;
+    oc_clear_at = -1.0;
+    oc_clear_delay = OC_CLEAR_DELAY;
     #1 outputs_known = 1'b1;
     repeat (3) @(negedge clk);
     #(PERIOD * 0.2) rst_n = 1'b1;
@@ -202,19 +247,27 @@ module sequencer_tb;
     at = edges();
   endtask
 
+  // Sets an overload at a phase after the next rising edge and returns the edges counted so far.
+  task automatic drive_overload(input real offset, output int at);
+    @(posedge clk);
+    #(offset);
+    overload = 1'b1;
+    at = edges();
+  endtask
+
   task automatic wait_edge(input int index);
     while (edges() < index) @(posedge clk);
   endtask
 
-  function automatic logic [2:0] outputs();
-    return {on, iso_n, fault};
+  function automatic logic [3:0] outputs();
+    return {on, iso_n, fault, fault_oc};
   endfunction
 
-  function automatic void expect_outputs(input logic [2:0] want, input string what);
+  function automatic void expect_outputs(input logic [3:0] want, input string what);
     if (outputs() !== want) fail($sformatf("outputs %b %s, want %b", outputs(), what, want));
   endfunction
 
-  task automatic wait_outputs(input logic [2:0] want, input int limit, output bit reached);
+  task automatic wait_outputs(input logic [3:0] want, input int limit, output bit reached);
     reached = 1'b0;
     repeat (limit) begin
       @(negedge clk);
@@ -226,7 +279,7 @@ module sequencer_tb;
   endtask
 
   // Checks the outputs after every edge up to and including edge last.
-  task automatic hold_through(input logic [2:0] want, input int last);
+  task automatic hold_through(input logic [3:0] want, input int last);
     while (edges() < last) begin
       @(negedge clk);
       if (outputs() !== want) begin
@@ -236,7 +289,7 @@ module sequencer_tb;
     end
   endtask
 
-  task automatic hold_outputs(input logic [2:0] want, input int cycles);
+  task automatic hold_outputs(input logic [3:0] want, input int cycles);
     hold_through(want, edges() + cycles);
   endtask
 
@@ -270,7 +323,7 @@ module sequencer_tb;
   task automatic power_on(output int at);
     bit reached;
     drive_enable(1'b1, 300.0, at);
-    wait_outputs(OUT_ON, SYNC_EDGES + 20 + SETTLE_CYCLES + 10, reached);
+    wait_outputs(OUT_ON, SYNC_EDGES + RAMP_LEAST_CYCLES + SETTLE_CYCLES + 10, reached);
     if (!reached) fail("ON not reached");
   endtask
 
@@ -312,9 +365,10 @@ module sequencer_tb;
     drive_enable(1'b1, 300.0, at);
     wait_pg_rise(20);
     expect_outputs(OUT_RAMP, "when pg rose");
-    wait_outputs(OUT_ON, SYNC_EDGES + SETTLE_CYCLES + 4, reached);
+    wait_outputs(OUT_ON, RAMP_LEAST_CYCLES + SETTLE_CYCLES + 4, reached);
     if (!reached) fail("ON not reached after pg");
     hold_through(OUT_ON, on_rise + RAMP_CYCLES + 8);
+    check_edge("iso_n rise", iso_rise, on_rise, RAMP_LEAST_CYCLES + SETTLE_CYCLES);
     check_none("fault", fault_rise);
     end_case();
   endtask
@@ -325,9 +379,9 @@ module sequencer_tb;
     restart();
     drive_enable(1'b1, 300.0, at);
     wait_pg_rise(20);
-    hold_through(OUT_RAMP, pg_rise + SYNC_EDGES + SETTLE_CYCLES - 1);
+    hold_through(OUT_RAMP, on_rise + RAMP_LEAST_CYCLES + SETTLE_CYCLES - 1);
     hold_outputs(OUT_ON, 100);
-    check_edge("iso_n rise", iso_rise, pg_rise, SYNC_EDGES + SETTLE_CYCLES);
+    check_edge("iso_n rise", iso_rise, on_rise, RAMP_LEAST_CYCLES + SETTLE_CYCLES);
     end_case();
   endtask
 
@@ -403,7 +457,7 @@ module sequencer_tb;
     restart();
     drive_enable(1'b1, 300.0, at);
     wait_pg_rise(20);
-    wait_edge(pg_rise + 8);
+    wait_edge(on_rise + RAMP_LEAST_CYCLES + 8);
     #250 rail_pulled = 1'b1;
     hold_outputs(OUT_RAMP, SYNC_EDGES - 1);
     hold_outputs(OUT_FAULT, 20);
@@ -419,7 +473,7 @@ module sequencer_tb;
     restart();
     drive_enable(1'b1, 300.0, at);
     wait_pg_rise(20);
-    wait_edge(pg_rise + 6);
+    wait_edge(on_rise + RAMP_LEAST_CYCLES + 6);
     drive_enable(1'b0, 820.0, at);
     hold_through(OUT_RAMP, at + SYNC_EDGES - 1);
     hold_outputs(OUT_OFF, 30);
@@ -510,7 +564,7 @@ module sequencer_tb;
     check_edge("iso_n fall", iso_fall, at, SYNC_EDGES);
     check_edge("on fall", on_fall, at, SYNC_EDGES + 1);
     check_edge("on rise", on_rise, at, SYNC_EDGES + 1 + OFF_CYCLES);
-    check_edge("iso_n rise", iso_rise, pg_rise, SYNC_EDGES + SETTLE_CYCLES);
+    check_edge("iso_n rise", iso_rise, on_rise, RAMP_LEAST_CYCLES + SETTLE_CYCLES);
     check_none("fault", fault_rise);
     end_case();
   endtask
@@ -539,9 +593,186 @@ module sequencer_tb;
     end_case();
   endtask
 
+  // pg arrives at several points around the least ramp time, and SETTLE is entered at the
+  // later of the least time and the synchroniser delay after pg.
+  task automatic case_ramp_least_time();
+    int cycles[7] = '{8, 16, 28, 29, 30, 31, 36};
+    int at;
+    int settle;
+    begin_case("ramp_least_time");
+    foreach (cycles[index]) begin
+      where = "";
+      restart();
+      where = $sformatf("pg %0d cycles into RAMP", cycles[index]);
+      rise_slope = PG_RISE / ((cycles[index] + 0.5) * PERIOD);
+      drive_enable(1'b1, 300.0, at);
+      hold_through(OUT_OFF, at + SYNC_EDGES - 1);
+      settle = RAMP_LEAST_CYCLES;
+      if (cycles[index] + SYNC_EDGES > settle) settle = cycles[index] + SYNC_EDGES;
+      hold_through(OUT_RAMP, at + SYNC_EDGES + settle + SETTLE_CYCLES - 1);
+      hold_outputs(OUT_ON, 5);
+      check_edge("on rise", on_rise, at, SYNC_EDGES);
+      check_edge("pg rise", pg_rise, on_rise, cycles[index]);
+      check_edge("iso_n rise", iso_rise, on_rise, settle + SETTLE_CYCLES);
+      check_none("fault", fault_rise);
+    end
+    end_case();
+  endtask
+
+  // Trips inside and just after the blanking at the start of RAMP, and one that reaches the
+  // state register together with pg at the least time, where the trip must win.
+  task automatic case_ramp_trip();
+    int cycles[5] = '{1, 2, 3, 12, RAMP_LEAST_CYCLES - SYNC_EDGES};
+    int at;
+    int want;
+    begin_case("ramp_trip");
+    foreach (cycles[index]) begin
+      where = "";
+      restart();
+      where = $sformatf("trip %0d cycles into RAMP", cycles[index]);
+      drive_enable(1'b1, 300.0, at);
+      wait_edge(at + SYNC_EDGES + cycles[index] - 1);
+      drive_overload(450.0, at);
+      want = OC_BLANK_CYCLES + 1;
+      if (cycles[index] + SYNC_EDGES > want) want = cycles[index] + SYNC_EDGES;
+      hold_through(OUT_RAMP, on_rise + want - 1);
+      hold_outputs(OUT_TRIP, 10);
+      check_edge("oc rise", oc_rise, on_rise, cycles[index]);
+      check_edge("fault", fault_rise, on_rise, want);
+      check_edge("fault_oc", fault_oc_rise, on_rise, want);
+      check_edge("on fall", on_fall, on_rise, want);
+      check_none("iso_n rise", iso_rise);
+    end
+    end_case();
+  endtask
+
+  task automatic case_settle_trip();
+    int at;
+    begin_case("settle_trip");
+    restart();
+    drive_enable(1'b1, 300.0, at);
+    wait_pg_rise(20);
+    wait_edge(on_rise + RAMP_LEAST_CYCLES + 5);
+    drive_overload(620.0, at);
+    if (pg !== 1'b1) fail("pg low at the trip");
+    hold_through(OUT_RAMP, at + SYNC_EDGES - 1);
+    hold_outputs(OUT_TRIP, 20);
+    check_edge("fault", fault_rise, oc_rise, SYNC_EDGES);
+    check_edge("fault_oc", fault_oc_rise, oc_rise, SYNC_EDGES);
+    check_edge("on fall", on_fall, oc_rise, SYNC_EDGES);
+    check_none("iso_n rise", iso_rise);
+    end_case();
+  endtask
+
+  // The trip flag stays with fault until enable is withdrawn and falls with it.
+  task automatic case_on_trip();
+    int at;
+    begin_case("on_trip");
+    restart();
+    power_on(at);
+    clear_events();
+    drive_overload(270.0, at);
+    hold_through(OUT_ON, at + SYNC_EDGES - 1);
+    hold_outputs(OUT_TRIP, 30);
+    check_edge("fault", fault_rise, oc_rise, SYNC_EDGES);
+    check_edge("fault_oc", fault_oc_rise, oc_rise, SYNC_EDGES);
+    check_edge("iso_n fall", iso_fall, oc_rise, SYNC_EDGES);
+    check_edge("on fall", on_fall, oc_rise, SYNC_EDGES);
+    drive_enable(1'b0, 730.0, at);
+    hold_through(OUT_TRIP, at + SYNC_EDGES - 1);
+    hold_outputs(OUT_OFF, 10);
+    check_edge("fault fall", fault_fall, at, SYNC_EDGES);
+    check_edge("fault_oc fall", fault_oc_fall, at, SYNC_EDGES);
+    end_case();
+  endtask
+
+  // pg is lost first and the trip follows one edge later, so FAULT is entered on pg and
+  // fault_oc follows one cycle after fault.
+  task automatic case_on_trip_after_pg_lost();
+    int at;
+    begin_case("on_trip_after_pg_lost");
+    restart();
+    power_on(at);
+    clear_events();
+    @(posedge clk);
+    #570 rail_pulled = 1'b1;
+    #50;
+    if (pg !== 1'b0) fail("pg did not fall");
+    drive_overload(380.0, at);
+    hold_through(OUT_ON, pg_fall + SYNC_EDGES - 1);
+    hold_outputs(OUT_FAULT, 1);
+    hold_outputs(OUT_TRIP, 20);
+    check_edge("oc rise", oc_rise, pg_fall, 1);
+    check_edge("fault", fault_rise, pg_fall, SYNC_EDGES);
+    check_edge("on fall", on_fall, pg_fall, SYNC_EDGES);
+    check_edge("fault_oc", fault_oc_rise, oc_rise, SYNC_EDGES);
+    end_case();
+  endtask
+
+  // A disable and a trip reach the state register together, and the disable wins.
+  task automatic case_on_trip_with_disable();
+    int at;
+    begin_case("on_trip_with_disable");
+    restart();
+    power_on(at);
+    clear_events();
+    @(posedge clk);
+    #440;
+    enable = 1'b0;
+    overload = 1'b1;
+    at = edges();
+    hold_through(OUT_ON, at + SYNC_EDGES - 1);
+    hold_outputs(OUT_RAMP, 1);
+    hold_outputs(OUT_OFF, 20);
+    check_edge("oc rise", oc_rise, at, 0);
+    check_edge("iso_n fall", iso_fall, at, SYNC_EDGES);
+    check_edge("on fall", on_fall, at, SYNC_EDGES + 1);
+    check_none("fault", fault_rise);
+    end_case();
+  endtask
+
+  // The trip latch still holds the last period's trip when RAMP starts. It clears after each
+  // of these delays from the rise of on, the last one just before the edge that ends the
+  // blanking, and the sequencer must reach ON without a fault.
+  task automatic case_stale_trip();
+    real delays[5] = '{3.0, 480.0, 985.0, 1730.0, 2985.0};
+    int clears[5] = '{0, 0, 0, 1, 2};
+    int at;
+    bit reached;
+    begin_case("stale_trip");
+    foreach (delays[index]) begin
+      where = "";
+      restart();
+      where = $sformatf("latch cleared %.0f ns after on", delays[index]);
+      power_on(at);
+      drive_overload(270.0, at);
+      wait_outputs(OUT_TRIP, SYNC_EDGES + 2, reached);
+      if (!reached) fail("FAULT not reached on the trip");
+      overload = 1'b0;
+      clear_events();
+
+      drive_enable(1'b0, 510.0, at);
+      hold_through(OUT_TRIP, at + SYNC_EDGES - 1);
+      hold_outputs(OUT_OFF, 8);
+      check_edge("fault fall", fault_fall, at, SYNC_EDGES);
+      check_edge("fault_oc fall", fault_oc_fall, at, SYNC_EDGES);
+      if (oc !== 1'b1) fail("oc cleared in OFF");
+
+      oc_clear_delay = delays[index];
+      drive_enable(1'b1, 300.0, at);
+      wait_outputs(OUT_ON, SYNC_EDGES + RAMP_LEAST_CYCLES + SETTLE_CYCLES + 10, reached);
+      if (!reached) fail(fault === 1'b1 ? "ended in FAULT" : "ON not reached");
+      check_edge("on rise", on_rise, at, SYNC_EDGES);
+      check_edge("oc fall", oc_fall, on_rise, clears[index]);
+      check_edge("iso_n rise", iso_rise, on_rise, RAMP_LEAST_CYCLES + SETTLE_CYCLES);
+      check_none("fault", fault_rise);
+    end
+    end_case();
+  endtask
+
   // Reset in every state
   task automatic case_reset_in(input string state, input real offset);
-    logic [2:0] want;
+    logic [3:0] want;
     int at;
     int asserted;
     int released;
@@ -556,7 +787,7 @@ module sequencer_tb;
     end else if (state == "settle") begin
       drive_enable(1'b1, 300.0, at);
       wait_pg_rise(20);
-      wait_edge(pg_rise + SYNC_EDGES + 4);
+      wait_edge(on_rise + RAMP_LEAST_CYCLES + 4);
       want = OUT_RAMP;
     end else if (state == "on") begin
       power_on(at);
@@ -567,6 +798,13 @@ module sequencer_tb;
       drive_enable(1'b0, 250.0, at);
       wait_edge(at + SYNC_EDGES - 1);
       want = OUT_RAMP;
+    end else if (state == "trip") begin
+      power_on(at);
+      drive_overload(350.0, at);
+      wait_outputs(OUT_TRIP, SYNC_EDGES + 2, reached);
+      if (!reached) fail("FAULT not reached on the trip");
+      wait_edge(edges() + 2);
+      want = OUT_TRIP;
     end else begin
       reach_fault();
       wait_edge(edges() + 2);
@@ -584,6 +822,7 @@ module sequencer_tb;
     if (edges() != asserted) fail("bench crossed a clock edge");
     enable = 1'b1;
     rail_stuck = 1'b0;
+    overload = 1'b0;
     hold_outputs(OUT_OFF, 3);
 
     // Release and run again
@@ -688,12 +927,13 @@ module sequencer_tb;
     end_case();
   endtask
 
-  // One-cycle disable across the arrival of pg
+  // One-cycle disable across the arrival of pg and across the end of the least ramp time
   // The 1 us low pulse spans exactly one edge at any of these phases, so the sequencer sees
   // it for one cycle and must come back to ON.
   task automatic case_disable_across_pg();
     real phases[8] = '{1.5, 97.0, 233.3, 418.0, 500.5, 689.9, 871.0, 998.5};
-    int pg_delay;
+    string names[2] = '{"pg", "the least time"};
+    int anchors[2];
     int at;
     int start;
     int runs;
@@ -703,32 +943,34 @@ module sequencer_tb;
     restart();
     drive_enable(1'b1, 300.0, at);
     wait_pg_rise(20);
-    pg_delay = pg_rise - on_rise;
+    anchors = '{pg_rise - on_rise, RAMP_LEAST_CYCLES};
 
-    foreach (phases[phase]) begin
-      for (int shift = -5; shift <= 5; shift++) begin
-        where = "";
-        restart();
-        where = $sformatf("pulse %0d cycles from pg at %.1f ns", shift, phases[phase]);
-        drive_enable(1'b1, 300.0, at);
-        start = at + SYNC_EDGES + pg_delay + shift;
-        if (start <= edges()) fail("bench could not place the pulse");
-        wait_edge(start);
-        clear_events();
-        #(phases[phase]) enable = 1'b0;
-        #(PERIOD) enable = 1'b1;
-        wait_edge(start + SYNC_EDGES + 1);
-        wait_outputs(OUT_ON, 80, reached);
-        if (!reached) fail(fault === 1'b1 ? "ended in FAULT" : "ON not reached");
-        hold_outputs(OUT_ON, 5);
-        check_edge("on fall", on_fall, start, SYNC_EDGES);
-        check_edge("on rise", on_rise, start, SYNC_EDGES + OFF_CYCLES);
-        check_none("fault", fault_rise);
-        runs++;
+    foreach (anchors[anchor])
+      foreach (phases[phase]) begin
+        for (int shift = -5; shift <= 5; shift++) begin
+          where = "";
+          restart();
+          where = $sformatf("pulse %0d cycles from %s at %.1f ns", shift, names[anchor],
+                            phases[phase]);
+          drive_enable(1'b1, 300.0, at);
+          start = at + SYNC_EDGES + anchors[anchor] + shift;
+          if (start <= edges()) fail("bench could not place the pulse");
+          wait_edge(start);
+          clear_events();
+          #(phases[phase]) enable = 1'b0;
+          #(PERIOD) enable = 1'b1;
+          wait_edge(start + SYNC_EDGES + 1);
+          wait_outputs(OUT_ON, 80, reached);
+          if (!reached) fail(fault === 1'b1 ? "ended in FAULT" : "ON not reached");
+          hold_outputs(OUT_ON, 5);
+          check_edge("on fall", on_fall, start, SYNC_EDGES);
+          check_edge("on rise", on_rise, start, SYNC_EDGES + OFF_CYCLES);
+          check_none("fault", fault_rise);
+          runs++;
+        end
       end
-    end
     where = "";
-    if (runs != 8 * 11) fail($sformatf("%0d runs, want %0d", runs, 8 * 11));
+    if (runs != 2 * 8 * 11) fail($sformatf("%0d runs, want %0d", runs, 2 * 8 * 11));
     end_case();
   endtask
 
@@ -752,6 +994,13 @@ module sequencer_tb;
     case_fault_cleared();
     case_drain_request_kept();
     case_off_waits_for_pg();
+    case_ramp_least_time();
+    case_ramp_trip();
+    case_settle_trip();
+    case_on_trip();
+    case_on_trip_after_pg_lost();
+    case_on_trip_with_disable();
+    case_stale_trip();
 
     case_reset_in("off", 150.0);
     case_reset_in("ramp", 333.0);
@@ -759,6 +1008,7 @@ module sequencer_tb;
     case_reset_in("on", 777.0);
     case_reset_in("drain", 450.0);
     case_reset_in("fault", 910.0);
+    case_reset_in("trip", 64.0);
 
     case_enable_rise_sweep();
     case_enable_fall_sweep();

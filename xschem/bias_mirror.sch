@@ -12,15 +12,19 @@ C {opin.sym} -600 -440 0 0 {name=p5 lab=iramp}
 C {opin.sym} -600 -400 0 0 {name=p6 lab=itail}
 C {opin.sym} -600 -360 0 0 {name=p7 lab=ibias}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=bias_ok}
+C {opin.sym} -600 -280 0 0 {name=p9 lab=isense}
+C {opin.sym} -600 -240 0 0 {name=p10 lab=itrip}
+C {ipin.sym} -600 -200 0 0 {name=p11 lab=on5}
+C {ipin.sym} -600 -160 0 0 {name=p12 lab=onb5}
 T {reference} 0 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l1 lab=ref_mid}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ref_gate}
 C {lab_pin.sym} 20 -230 0 1 {name=l3 lab=VDD5}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDD5}
 T {8/16 unit, about 1 % match at 1 uA} 70 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=M2 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=IREF}
+C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=ref_gate}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=cascode_gate}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=ref_mid}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=VDD5}
@@ -28,7 +32,7 @@ T {8/4 cascode leaves 0.5 V on the unit} 70 -110 0 0 0.2 0.2 {}
 T {iramp leg} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -200 0 0 {name=M3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 -170 0 1 {name=l9 lab=iramp_mid}
-C {lab_pin.sym} 640 -200 0 0 {name=l10 lab=IREF}
+C {lab_pin.sym} 640 -200 0 0 {name=l10 lab=ref_gate}
 C {lab_pin.sym} 680 -230 0 1 {name=l11 lab=VDD5}
 C {lab_pin.sym} 680 -200 0 1 {name=l12 lab=VDD5}
 T {three units for 3 uA} 730 -210 0 0 0.2 0.2 {}
@@ -39,7 +43,7 @@ C {lab_pin.sym} 680 -130 0 1 {name=l15 lab=iramp_mid}
 C {lab_pin.sym} 680 -100 0 1 {name=l16 lab=VDD5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 -170 0 1 {name=l17 lab=iramp_mid}
-C {lab_pin.sym} 1080 -200 0 0 {name=l18 lab=IREF}
+C {lab_pin.sym} 1080 -200 0 0 {name=l18 lab=ref_gate}
 C {lab_pin.sym} 1120 -230 0 1 {name=l19 lab=VDD5}
 C {lab_pin.sym} 1120 -200 0 1 {name=l20 lab=VDD5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=M6 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -49,7 +53,7 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l23 lab=iramp_mid}
 C {lab_pin.sym} 1120 -100 0 1 {name=l24 lab=VDD5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 -200 0 0 {name=M7 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 -170 0 1 {name=l25 lab=iramp_mid}
-C {lab_pin.sym} 1520 -200 0 0 {name=l26 lab=IREF}
+C {lab_pin.sym} 1520 -200 0 0 {name=l26 lab=ref_gate}
 C {lab_pin.sym} 1560 -230 0 1 {name=l27 lab=VDD5}
 C {lab_pin.sym} 1560 -200 0 1 {name=l28 lab=VDD5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 -100 0 0 {name=M8 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -60,7 +64,7 @@ C {lab_pin.sym} 1560 -100 0 1 {name=l32 lab=VDD5}
 T {itail leg} 1980 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1980 -200 0 0 {name=M9 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2000 -170 0 1 {name=l33 lab=itail_mid}
-C {lab_pin.sym} 1960 -200 0 0 {name=l34 lab=IREF}
+C {lab_pin.sym} 1960 -200 0 0 {name=l34 lab=ref_gate}
 C {lab_pin.sym} 2000 -230 0 1 {name=l35 lab=VDD5}
 C {lab_pin.sym} 2000 -200 0 1 {name=l36 lab=VDD5}
 T {one unit, 1 uA} 2050 -210 0 0 0.2 0.2 {}
@@ -72,7 +76,7 @@ C {lab_pin.sym} 2000 -100 0 1 {name=l40 lab=VDD5}
 T {ibias leg} 2420 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 -200 0 0 {name=M11 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2440 -170 0 1 {name=l41 lab=ibias_mid}
-C {lab_pin.sym} 2400 -200 0 0 {name=l42 lab=IREF}
+C {lab_pin.sym} 2400 -200 0 0 {name=l42 lab=ref_gate}
 C {lab_pin.sym} 2440 -230 0 1 {name=l43 lab=VDD5}
 C {lab_pin.sym} 2440 -200 0 1 {name=l44 lab=VDD5}
 T {one unit, 1 uA} 2490 -210 0 0 0.2 0.2 {}
@@ -81,10 +85,47 @@ C {lab_pin.sym} 2440 -70 0 1 {name=l45 lab=ibias}
 C {lab_pin.sym} 2400 -100 0 0 {name=l46 lab=cascode_gate}
 C {lab_pin.sym} 2440 -130 0 1 {name=l47 lab=ibias_mid}
 C {lab_pin.sym} 2440 -100 0 1 {name=l48 lab=VDD5}
+T {isense leg} 2860 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2860 -200 0 0 {name=M49 W=1 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2880 -170 0 1 {name=l500 lab=isense_mid}
+C {lab_pin.sym} 2840 -200 0 0 {name=l501 lab=ref_gate}
+C {lab_pin.sym} 2880 -230 0 1 {name=l502 lab=VDD5}
+C {lab_pin.sym} 2880 -200 0 1 {name=l503 lab=VDD5}
+T {W=1, about 0.17 uA into the sense mirror, which doubles it into I_s} 2930 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2860 -100 0 0 {name=M50 W=1 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2880 -70 0 1 {name=l504 lab=isense}
+C {lab_pin.sym} 2840 -100 0 0 {name=l505 lab=cascode_gate}
+C {lab_pin.sym} 2880 -130 0 1 {name=l506 lab=isense_mid}
+C {lab_pin.sym} 2880 -100 0 1 {name=l507 lab=VDD5}
+T {itrip leg} 3300 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -200 0 0 {name=M51 W=0.8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -170 0 1 {name=l508 lab=itrip_mid}
+C {lab_pin.sym} 3280 -200 0 0 {name=l509 lab=ref_gate}
+C {lab_pin.sym} 3320 -230 0 1 {name=l510 lab=VDD5}
+C {lab_pin.sym} 3320 -200 0 1 {name=l511 lab=VDD5}
+T {W=0.8, about 0.14 uA of trip comparator tail} 3370 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3300 -100 0 0 {name=M52 W=0.8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3320 -70 0 1 {name=l512 lab=itrip}
+C {lab_pin.sym} 3280 -100 0 0 {name=l513 lab=cascode_gate}
+C {lab_pin.sym} 3320 -130 0 1 {name=l514 lab=itrip_mid}
+C {lab_pin.sym} 3320 -100 0 1 {name=l515 lab=VDD5}
+T {reference gate, off while on5 is low} 4300 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -200 0 0 {name=M53 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4320 -170 0 1 {name=l520 lab=ref_gate}
+C {lab_pin.sym} 4280 -200 0 0 {name=l521 lab=on5}
+C {lab_pin.sym} 4320 -230 0 1 {name=l522 lab=VDD5}
+C {lab_pin.sym} 4320 -200 0 1 {name=l523 lab=VDD5}
+T {pulls every mirror gate to VDD5 while off, so no leg conducts} 4370 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -100 0 0 {name=M54 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4320 -70 0 1 {name=l524 lab=IREF}
+C {lab_pin.sym} 4280 -100 0 0 {name=l525 lab=onb5}
+C {lab_pin.sym} 4320 -130 0 1 {name=l526 lab=ref_gate}
+C {lab_pin.sym} 4320 -100 0 1 {name=l527 lab=VDD5}
+T {disconnects the reference diode from the pin while off, so the bench sink has nothing to sink} 4370 -110 0 0 0.2 0.2 {}
 T {cascode bias} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 120 0 0 {name=M13 W=2 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l49 lab=helper}
-C {lab_pin.sym} -20 120 0 0 {name=l50 lab=IREF}
+C {lab_pin.sym} -20 120 0 0 {name=l50 lab=ref_gate}
 C {lab_pin.sym} 20 90 0 1 {name=l51 lab=VDD5}
 C {lab_pin.sym} 20 120 0 1 {name=l52 lab=VDD5}
 T {quarter unit feeds the cascode bias} 70 110 0 0 0.2 0.2 {}
@@ -109,7 +150,7 @@ T {weak diode, gate 1.9 V below VDD5} 730 110 0 0 0.2 0.2 {}
 T {reference present} 1540 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 120 0 0 {name=M17 W=4 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1560 150 0 1 {name=l65 lab=ok_head1}
-C {lab_pin.sym} 1520 120 0 0 {name=l66 lab=IREF}
+C {lab_pin.sym} 1520 120 0 0 {name=l66 lab=ref_gate}
 C {lab_pin.sym} 1560 90 0 1 {name=l67 lab=VDD5}
 C {lab_pin.sym} 1560 120 0 1 {name=l68 lab=VDD5}
 T {0.5 uA, over twice both pull-downs, so bias_ok falls once the mirror has lost most of its current} 1610 110 0 0 0.2 0.2 {}

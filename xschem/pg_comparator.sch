@@ -13,6 +13,7 @@ C {iopin.sym} -600 -400 0 0 {name=p6 lab=VDD5}
 C {iopin.sym} -600 -360 0 0 {name=p7 lab=VSS}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=pg}
 C {ipin.sym} -600 -280 0 0 {name=p9 lab=core_low}
+C {ipin.sym} -600 -240 0 0 {name=p10 lab=on5}
 T {VCORE divider} 0 -2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -2100 0 0 {name=R1 W=0.35 L=49 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 -2130 0 1 {name=l1 lab=VCORE}
@@ -93,8 +94,21 @@ C {lab_pin.sym} 0 -270 0 1 {name=l56 lab=core_div_1}
 C {lab_pin.sym} -20 -300 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R20 W=0.35 L=49 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l58 lab=core_div_1}
-C {lab_pin.sym} 0 -170 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 0 -170 0 1 {name=l59 lab=core_foot}
 C {lab_pin.sym} -20 -200 0 0 {name=l60 lab=VSS}
+T {divider feet, open while off} 0 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=M34 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l600 lab=core_foot}
+C {lab_pin.sym} -20 100 0 0 {name=l601 lab=on5}
+C {lab_pin.sym} 20 130 0 1 {name=l602 lab=VSS}
+C {lab_pin.sym} 20 100 0 1 {name=l603 lab=VSS}
+T {about 1.5k at full gate drive, 3 % of a unit, and the same in both feet} 70 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 100 0 0 {name=M35 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 460 70 0 1 {name=l604 lab=sw_foot}
+C {lab_pin.sym} 420 100 0 0 {name=l605 lab=on5}
+C {lab_pin.sym} 460 130 0 1 {name=l606 lab=VSS}
+C {lab_pin.sym} 460 100 0 1 {name=l607 lab=VSS}
+T {matches M34, so the ratio stays set by unit count} 510 90 0 0 0.2 0.2 {}
 T {vsw divider} 440 -2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 440 -2100 0 0 {name=R21 W=0.35 L=49 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 440 -2130 0 1 {name=l61 lab=vsw}
@@ -175,7 +189,7 @@ C {lab_pin.sym} 440 -270 0 1 {name=l116 lab=sw_div_1}
 C {lab_pin.sym} 420 -300 0 0 {name=l117 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 440 -200 0 0 {name=R40 W=0.35 L=49 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 440 -230 0 1 {name=l118 lab=sw_div_1}
-C {lab_pin.sym} 440 -170 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 440 -170 0 1 {name=l119 lab=sw_foot}
 C {lab_pin.sym} 420 -200 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1200 0 0 {name=C1 W=22 L=22 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 -1230 0 1 {name=l121 lab=core_tap}

@@ -2,10 +2,10 @@
 * expect sequence_ok 0 0
 * expect miss_rail 1.8 0.001
 .param vdd=1.8
-vsw VSW 0 pwl(0 0 10u 0 20u 1.8 54u 1.8 54.5u 0 65u 0 75u 1.8 107.5u 1.8 108u 0 115u 0 125u 1.8 157u 1.8 157.5u 0 180u 0 190u 1.8 230u 1.8 231u 0)
-viso iso_n 0 pwl(0 0 40u 0 40.01u 1.8 53u 1.8 53.01u 0 95u 0 95.01u 1.8 106.5u 1.8 106.51u 0 140u 0 140.01u 1.8 156u 1.8 156.01u 0)
-von on 0 pwl(0 0 9u 0 9.01u 1.8 54u 1.8 54.01u 0 64u 0 64.01u 1.8 107.5u 1.8 107.51u 0 112u 0 112.01u 1.8 157u 1.8 157.01u 0 169u 0 169.01u 1.8 233u 1.8 233.01u 0)
-vfault fault 0 pwl(0 0 233u 0 233.01u 1.8 247u 1.8 247.01u 0)
-.tran 100n 250u
+vsw VSW 0 pwl(0 0 12u 0 22u 1.8 64.5u 1.8 65u 0 79u 0 89u 1.8 130.5u 1.8 131u 0 138u 0 148u 1.8 191.5u 1.8 192u 0 210u 0 220u 1.8 260u 1.8 261u 0)
+viso iso_n 0 pwl(0 0 56.5u 0 56.51u 1.8 63.5u 1.8 63.51u 0 123.5u 0 123.51u 1.8 129.5u 1.8 129.51u 0 182.5u 0 182.51u 1.8 190.5u 1.8 190.51u 0)
+von on 0 pwl(0 0 8.5u 0 8.51u 1.8 64.5u 1.8 64.51u 0 75.5u 0 75.51u 1.8 130.5u 1.8 130.51u 0 134.5u 0 134.51u 1.8 191.5u 1.8 191.51u 0 201.5u 0 201.51u 1.8 265.5u 1.8 265.51u 0)
+vfault fault 0 pwl(0 0 265.5u 0 265.51u 1.8 276.5u 1.8 276.51u 0)
+.tran 100n 278u
 .include ../../benches/measure/top.meas
 .end
