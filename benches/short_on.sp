@@ -16,7 +16,7 @@ cdomain VSW 0 1n
 vshort short_s 0 pwl(0 0 {ts} 0 {ts+10n} 1)
 bshort VSW 0 i=v(VSW)*v(short_s)
 
-.tran 2n 34u
+.tran 10n 34u
 .include measure/short_on.meas
 
 .control

@@ -10,7 +10,7 @@ von on_in 0 pwl(0 0 1u 0 1.001u {vdd})
 rshort VSW 0 1
 cdomain VSW 0 1n
 
-.tran 2n 24u
+.tran 10n 24u
 .param tend=24u
 .include measure/short_start.meas
 

@@ -3,7 +3,9 @@
 .include rig.inc
 cdomain VSW 0 1n
 viref_en iref_en 0 1
-von on_in 0 0
+
+* on is held high, because the bias and so bias_ok run only while the switch is on
+von on_in 0 {vdd}
 
 * VDD5 ramps up under a present core rail, then the core rail drops out and
 * ramps back at 9 mV/us, so the detector's delay of at most 0.5 us reads as

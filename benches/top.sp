@@ -42,7 +42,7 @@ vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
 
-.tran 20n 278u
+.tran 100n 278u
 
 .include measure/top.meas
 

@@ -43,7 +43,7 @@ bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
 bshort VSW 0 i=v(VSW)*v(short_en)/1
 
-.tran 20n 205u
+.tran 100n 205u
 
 .include measure/top_fault.meas
 

@@ -10,7 +10,10 @@ inrush into the domain's decoupling stays small. When it turns off, the gate is
 pulled down in about 20 ns and the idle rail is discharged to ground. A
 comparator reports power-good (pg) once VSW has reached about 92 % of VCORE,
 and a small sequencer on the 1 MHz core clock holds the domain's isolation
-until pg has been good for 16 cycles.
+until pg has been good for 16 cycles. A sense unit beside the header turns the
+switch off by itself when the domain draws more than about 55 mA, for example
+into a short, and the sequencer reports it. While the switch is off, the bias is
+gated off as well, so the whole macro draws under 1 uA.
 
 The macro is meant for domains of up to about 10 mA at 1.8 V. With 10 mA drawn,
 VSW sits 8 to 17 mV below VCORE, including the metal from the macro's pins to
@@ -23,7 +26,8 @@ The domain's outputs into always-on logic pass isolation cells that clamp them
 low while ``iso_n`` is low (the kit's sky130_fd_sc_hd__lpflow_inputiso0n_1 in
 the top-level testbench). The core logic asks for power by holding ``enable``
 high, and withdraws it by taking ``enable`` low. ``fault`` tells it that pg did
-not arrive or was lost. The bench provides the 1 uA reference by sinking it
+not arrive or was lost, and ``fault_oc`` beside it that the overcurrent trip
+fired. The bench provides the 1 uA reference by sinking it
 from IREF, and the 1 MHz clock.
 
 ::
@@ -36,7 +40,8 @@ from IREF, and the 1 MHz clock.
       clk, rst_n ────►│  analog macro   │              (decoupling, 10 mA)
       enable ────────►│  and sequencer  │
       fault ◄─────────┤                 │── iso_n ──► isolation cells
-      pg ◄────────────┤                 │
+      fault_oc ◄──────┤                 │
+      pg, oc ◄────────┤                 │
                       └────────┬────────┘
                                ▼
                               VSS
@@ -63,41 +68,57 @@ enable   input     VCORE logic, asynchronous request, a level, at least 2 us low
 clk      input     VCORE logic               1 MHz
 rst_n    input     VCORE logic, asynchronous active low
 iso_n    output    VCORE logic               low holds the domain's isolation
-fault    output    VCORE logic               pg timed out or was lost
+fault    output    VCORE logic               pg timed out or was lost, or the trip fired
+fault_oc output    VCORE logic               with fault, the overcurrent trip fired
+oc       output    VCORE logic               the trip latch is set
 ======== ========= ========================= ============================================
 
-``on`` and ``pg`` join the analog macro and the sequencer inside tetrail. They
-are listed because the analog macro can also be driven on its own.
+``on``, ``pg`` and ``oc`` join the analog macro and the sequencer inside
+tetrail. They are listed because the analog macro can also be driven on its
+own.
 
 Sequence
 --------
 
-The sequencer is a six-state machine. ``enable`` and ``pg`` each pass a
+The sequencer is a six-state machine. ``enable``, ``pg`` and ``oc`` each pass a
 two-flop synchroniser, so the state register acts on a change at the third
-clock edge after it, 2 to 3 us later.
+clock edge after it, 2 to 3 us later. A falling ``enable`` wins over every
+other exit.
 
-======== ==== ====== ===== ==========================================================
-State    on   iso_n  fault Leaves when
-======== ==== ====== ===== ==========================================================
-OFF      0    0      0     enable high, synchronised pg low and 4 cycles in OFF, to RAMP
-RAMP     1    0      0     pg, to SETTLE; 64 cycles without pg, to FAULT; enable low, to OFF
-SETTLE   1    0      0     16 cycles, to ON; pg lost, to FAULT; enable low, to OFF
-ON       1    1      0     enable low, to DRAIN; pg lost, to FAULT
-DRAIN    1    0      0     one cycle, to OFF
-FAULT    0    0      1     enable low, to OFF
-======== ==== ====== ===== ==========================================================
+======== ==== ====== ===== ======== ===========================================================
+State    on   iso_n  fault fault_oc Leaves when
+======== ==== ====== ===== ======== ===========================================================
+OFF      0    0      0     0        enable high, synchronised pg low and 4 cycles in OFF, to RAMP
+RAMP     1    0      0     0        enable low, to OFF; oc after its first 4 cycles, to FAULT;
+                                    pg after its first 32 cycles, to SETTLE; 64 cycles
+                                    without pg, to FAULT
+SETTLE   1    0      0     0        enable low, to OFF; pg lost or oc, to FAULT; 16 cycles, to ON
+ON       1    1      0     0        enable low, to DRAIN; pg lost or oc, to FAULT
+DRAIN    1    0      0     0        one cycle, to OFF
+FAULT    0    0      1     oc seen  enable low, to OFF
+======== ==== ====== ===== ======== ===========================================================
 
-A normal power-up, with the 1 MHz clock and 1 nF and 10 mA on VSW at tt:
+A normal power-up, with the 1 MHz clock and 1 nF and 10 mA on VSW:
 
 =============================================== ===========================
 Event                                           Time
 =============================================== ===========================
 enable rises                                    0
 on rises (RAMP)                                 2 to 3 us
+bias up, ramp starts                            about 3 us after on
 VSW 10 to 90 %                                  7.6 to 9.3 us, 7.7 us at tt
-pg rises                                        13 to 15 us after on
-iso_n rises (ON)                                18 to 19 us after pg
+gate within 0.5 V of VDD5                       22.0 to 28.4 us after on
+SETTLE                                          32 cycles after on
+iso_n rises (ON)                                48 cycles after on
 =============================================== ===========================
+
+RAMP accepts pg only after 32 cycles, although pg arrives about 15 us after
+``on``. Because the bias is off while the switch is off, OFF's wait for pg to
+fall no longer proves that the rail has gone, and a rail still charged by a
+large decoupling gives pg soon after the bias returns, long before the header
+is fully on. The 32 cycles cover the bias start and the gate's climb to within
+0.5 V of VDD5 at every corner, which takes longest at ss_cold, where VDD5 is
+5.5 V.
 
 At power-down, ``enable`` falls, ``iso_n`` falls 2 to 3 us later (DRAIN), and
 ``on`` falls one cycle after that, so the domain is isolated a full cycle before
@@ -116,34 +137,115 @@ header off and clears power-good, whatever VDD5 does. The supplies can
 therefore come up in either order, and IREF can arrive last, with VSW held
 under 10 mV (startup bench).
 
+Overcurrent trip
+----------------
+
+A sense unit, a 0.42/6.5 um nfet_g5v0d10v5, shares the header's gate and its
+drain strap and carries a fixed current I_s of about 0.34 uA. The header is
+99,000 times wider in drawn W/L, so the two sources sit at the same voltage
+when the header carries the sense unit's current density, 104,000 to 154,000
+times I_s over the corners once the kit's length and width offsets count. A comparator with a PMOS pair
+watches the sense source against the header's source strap, and when the
+header's source falls below it, the header carries more than the trip current.
+The comparison is ratiometric, so it holds whether the header is a source
+follower during the ramp or fully on, and it does not move with the header's
+on resistance over the corners. The rail metal is outside it, because both
+devices see the same drain and source straps. The comparator has a small
+built-in offset towards no trip (its output load is 15 % wider than its diode),
+so that equal inputs, for example both sources at VSS before the gate has
+reached its threshold, read as no trip.
+
+A trip sets a latch on VDD5 that turns the ramp driver off directly, with no
+clock: the driver's input is ``onb5`` or the latch, so the gate is pulled down
+at once and the idle-rail discharge device turns on. The latch
+raises ``oc``, and the sequencer goes to FAULT with ``fault_oc``. The latch is
+not cleared when ``on`` falls, so the trip stays readable through FAULT and
+OFF. It is held in reset from the start of the next on period until the bias is
+up, and it is armed about 2 us after that, once the comparator has settled.
+While ``on5`` is low, an NMOS clamps the sense source to VSS, so a new turn-on
+always starts with both comparator inputs at VSS. The latch can only be set
+while ``on5`` and ``bias_ok`` are high, so a comparator with no bias never
+trips it.
+
+==================================== ========================= ======= ======= ======= ===== ===========
+Parameter                            Condition                 Min     Typ     Max     Unit  Source
+==================================== ========================= ======= ======= ======= ===== ===========
+Trip current                         load ramped at 2 mA/us    52.8    52.8    59.0    mA    extracted
+Trip current under mismatch          20 samples, tt, ss_cold   42.3            68.4    mA    extracted
+Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.029   0.030   0.032   us    extracted
+Short in ON, peak header current     before the trip acts      724     837     892     mA    extracted
+Short at turn-on, peak               1 ohm before on rises     37.9    59.8    71.0    mA    extracted
+Short at turn-on, off time           from the peak to 100 uA   0.0054  0.0057  0.0067  us    extracted
+==================================== ========================= ======= ======= ======= ===== ===========
+
+The project's limits are a trip of 25 to 100 mA at every corner and in every
+mismatch sample, off within 1 us of a short in ON, and at most 150 mA and
+2 us into a short at turn-on. The ``top_fault`` bench runs the macro with its
+sequencer in d_cosim: a short in ON ends in FAULT with ``fault_oc`` and the
+switch open, the macro then returns to ON once ``enable`` has fallen and risen
+with the short removed, and a request two cycles after a normal turn-off also
+reaches ON with no trip (row top_fault, met at every corner).
+
+The core logic decides whether to retry after a trip. A retry into a short that
+is still there ramps into it and trips again, as the ``short_start`` bench
+shows.
+
+Off state
+---------
+
+While ``on`` is low nothing in the macro needs bias, so ``on5`` gates it.
+bias_mirror disconnects its reference diode from IREF and pulls every mirror
+gate to VDD5, so the ramp, the comparator tails and the trip currents all stop
+and the bench's sink has nothing to sink. The feet of both power-good dividers
+open, so the VCORE divider draws nothing either. The header stays off through
+the level shifter's latch and the gate pull-down, which are static, and the
+idle rail is held by the discharge device. What still draws current is the
+VCORE-present detector and the ``bias_ok`` pull-down, which both run from VDD5
+and guard the start-up.
+
+=============================== ========================== ======== ======== ======== ===== ===========
+Parameter                       Condition                  Min      Typ      Max      Unit  Source
+=============================== ========================== ======== ======== ======== ===== ===========
+Current while off               both supplies, no load     0.44     0.68     0.96     uA    extracted
+Current while on                both supplies, no load     8.81     9.66     10.76    uA    extracted
+=============================== ========================== ======== ======== ======== ===== ===========
+
+The project's limits are at most 1 uA off and at most 10 uA on, both at tt,
+and the off-state current at the other corners is recorded by a stretch row.
+The bias takes about 3 us to start after ``on`` rises, which delays the ramp by
+as much and is covered by RAMP's least time. pg reads not good while the bias
+is off, because a comparator with no tail reads not good and ``bias_ok`` falls
+with the mirror.
+
 Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over tt, ss_cold, ss_hot and ff_hot, and typical
 is tt. "Extracted" means the stage (switch_array and ramp_driver) from its
-extracted layout with the other blocks as schematics, from ``signoff run
-signoff/tetrail.toml``. Power-good figures come from 20 mismatch samples at
+extracted layout with the other blocks, oc_sense among them, as schematics,
+from ``signoff run signoff/tetrail.toml``, which labels these rows "met on the
+schematic". Power-good figures come from 20 mismatch samples at
 each corner of the same run.
 
 =============================== ========================== ======== ======== ======== ===== ===========
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
 Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    extracted
-Rise, VSW 10 to 90 %            1 nF and 10 mA             7.59     7.69     9.27     us    extracted
-Current above the load          during the rise, 1 nF      0.177    0.194    0.214    mA    extracted
-Turn-off, to under 100 uA       from on falling            0.016    0.016    0.019    us    extracted
-Power-good rising threshold     share of VCORE             91.1     91.2     92.2     %     schematic
-                                                                    to 92.1
-Power-good hysteresis           on VSW                     49.8     54.0     73.3     mV    schematic
-                                                                    to 65.8
+Rise, VSW 10 to 90 %            1 nF and 10 mA             7.59     7.70     9.27     us    extracted
+Current above the load          during the rise, 1 nF      0.178    0.195    0.214    mA    extracted
+Turn-off, to under 100 uA       from on falling            0.017    0.017    0.021    us    extracted
+Power-good rising threshold     share of VCORE             91.3     91.4     92.4     %     schematic
+                                                                    to 92.3
+Power-good hysteresis           on VSW                     52.0     56.2     70.3     mV    schematic
+                                                                    to 62.7
 Off-state leakage into VSW      VSW at 0 V                 0.000001 0.0016   0.118    uA    extracted
-Quiescent current               both supplies, no load     8.17     8.98     9.95     uA    extracted
+Quiescent current, off or on    both supplies, no load     8.81     9.66     10.76    uA    extracted
 VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.104    0.107    0.168    mV    extracted
 pg or driver toggles, bounce    on and off                 0        0        0              extracted
-VSW while supplies come up      off, either order          0.60     0.78     9.56     mV    extracted
+VSW while supplies come up      off, either order          0.51     0.69     9.54     mV    extracted
 Header on resistance            full gate drive, 10 mA     0.545    0.757    1.273    ohm   model bench
 Rail metal, pins to header      kit metal at the corner    0.290    0.328    0.453    ohm   model bench
-Model rise against transistors  1 nF and 10 mA             3.86     4.16     4.43     %     model
+Model rise against transistors  1 nF and 10 mA             3.84     4.14     4.40     %     model
 =============================== ========================== ======== ======== ======== ===== ===========
 
 The specification's limits are a drop of at most 40 mV (25 mV stretch), a rise
@@ -163,7 +265,7 @@ Check                               Result      Run
 Failed checks in the logic bench    0           Icarus, tb/sequencer_tb.sv
 Unknown outputs after reset         0           Icarus, tb/reset_tb.sv
 Routing and antenna violations      0           stock OpenROAD flow
-Setup slack, slow and fast          9.40, 9.75  ns, OpenSTA with OpenRCX
+Setup slack, slow and fast          9.35, 9.70  ns, OpenSTA with OpenRCX
 Hold slack, slow and fast           0.66, 0.20  ns, OpenSTA with OpenRCX
 =================================== =========== =========================
 
@@ -311,5 +413,6 @@ resistors computed from the drawn straps). level_shifter, bias_mirror and
 pg_comparator are schematics with junction areas and estimated wire loads.
 Model figures come from the Verilog-A model with parameters that the model
 bench extracts at the same corner. The sequencer's figures come from Icarus
-and from the stock OpenROAD flow. An overcurrent trip that would isolate a
-shorted domain is not part of this version.
+and from the stock OpenROAD flow. oc_sense is a schematic too, and the
+overcurrent trip, fault and off-state rows run with it on the extracted
+stage.

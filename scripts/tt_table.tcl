@@ -1,7 +1,7 @@
 # Runs every bench of a configuration at the typical corner and
 # prints what signoff leaves as its table.
 set config [lindex $argv 0]
-set benches {drop rise turnoff pg bounce_on bounce_off leak iq top startup model logic flow}
+set benches {drop rise turnoff pg bounce_on bounce_off leak iq top startup oc_trip short_on short_start top_fault model logic flow}
 set out build/tt
 
 set status [catch {exec signoff sim $config {*}$benches --corner tt --out $out >@ stdout 2>@ stderr} message]

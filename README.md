@@ -1,23 +1,23 @@
 # tetrail
 
-tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled.
+tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within tens of nanoseconds when the domain draws more than about 55 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA.
 
-The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp, power-good, the sequencer and the discharge of the idle domain are new.
+The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp, power-good, the sequencer, the overcurrent trip, the low-power off state and the discharge of the idle domain are new.
 
 ## Block diagram
 
 ```
- on ───► level_shifter ──── onb5 ─────► ramp_driver ──gate──► switch_array
-      (VCORE-present detector)            ▲   │ C_ramp        VCORE ─Rm─ drains
-             │                            │   │ pull-down     VSW ───Rm─ sources
-             │   IREF ──► bias_mirror ────┘   └ discharge ──► VSW
-             │                 │      iramp
+ on ───► level_shifter ── on5, onb5 ──► oc_sense ── onb5_drv ──► ramp_driver ──gate──► switch_array
+      (VCORE-present detector)          ▲     ▲  │                 ▲   │ C_ramp      VCORE ─Rm─ vd (drains)
+             │            isense, itrip │     │  └──► oc           │   │ pull-down   VSW ───Rm─ vs (sources)
+             │   IREF ──► bias_mirror ──┘     └── gate, vd, vs     │   └ discharge ──► VSW
+             │   (off while on5 is low) └────────── iramp ─────────┘
              │                 └── itail, ibias, bias_ok ──┐
              │                                             ▼
-             └────────────── core_low ────────────► pg_comparator ◄── VSW and VCORE dividers
+             └────────────── core_low ────────────► pg_comparator ◄── VSW and VCORE dividers, feet open while off
                                                            │
                                                            └──► pg
- enable, clk, rst_n ──► sequencer ──► on, iso_n, fault         (pg ──► sequencer)
+ enable, clk, rst_n ──► sequencer ──► on, iso_n, fault, fault_oc    (pg, oc ──► sequencer)
 ```
 
 The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gates and the sequencer run from VCORE (1.62 to 1.98 V).
@@ -29,8 +29,9 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 | ramp_driver | xschem leaf, drawn | xschem/ramp_driver.sch, layout/ramp_driver.tcl |
 | switch_array | xschem leaf, drawn | xschem/switch_array.sch, layout/switch_array.tcl |
 | pg_comparator | xschem leaf | xschem/pg_comparator.sch |
+| oc_sense | xschem leaf, sense unit, trip comparator, trip latch and driver gating | xschem/oc_sense.sch |
 | power_stage | SPICE, ramp driver and header with their rail straps | spice/power_stage.spice |
-| tetrail | SPICE, the analog macro | spice/tetrail.spice |
+| tetrail | SPICE, the analog macro, with oc_sense on the stage's drain and source straps | spice/tetrail.spice |
 | sequencer | SystemVerilog, run in ngspice's d_cosim through rtl/sequencer_cosim.sv | rtl/sequencer.sv |
 | model | Verilog-A model of the macro, compiled by OpenVAF | model/tetrail.va |
 
@@ -38,35 +39,44 @@ Pins, the power-up and power-down sequence with its timing, the electrical chara
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot, which ends in SIGNOFF PASS. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror and pg_comparator are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins, so signoff labels these rows as met on the schematic. The power-good rows hold 20 fixed-seed mismatch samples at each corner.
+The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot, which ends in SIGNOFF PASS. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror, pg_comparator and oc_sense are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins. While any of them is a schematic, signoff prints every row of the macro as "met on the schematic", even a row whose figure is set by the extracted stage, and the table below keeps that label with the extracted part beside it. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
-| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met, stage extracted |
+| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met on the schematic, stage extracted |
 | drop of the power stage alone (`signoff run signoff/power_stage.toml`) | at most 40 mV | 6.4 mV | 14.2 mV | ss_hot | met, extracted |
-| rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us (designed window 5 to 12 us) | 7.6 us | 9.3 us | ss_hot | met, stage extracted |
-| inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met, stage extracted |
-| turn-off to under 100 uA | at most 1 us | 0.016 us | 0.019 us | ss_hot | met, stage extracted |
-| pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.2 % | ss_cold, sample 18 | met, schematic |
-| pg hysteresis on VSW | at least 20 mV | 73.3 mV | 49.8 mV | ss_cold, sample 19 | met, schematic |
-| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met, stage extracted |
-| VSW under bounce, off | at most 20 mV | 0.10 mV | 0.17 mV | ff_hot | met, stage extracted |
-| off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met, stage extracted; other corners recorded by a stretch row |
-| quiescent current, both supplies, load excluded | at most 15 uA at tt | 8.2 uA (ss_hot) | 9.0 uA at tt, 9.9 uA at ff_hot | tt | met, stage extracted; other corners recorded by a stretch row |
-| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met, stage extracted (function_tt and function) |
-| VSW while supplies come up, off | at most 20 mV | 0.60 mV | 9.6 mV | ff_hot | met, stage extracted |
-| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met, stage extracted |
-| model rise time against the transistors | at most 15 % | 3.86 % | 4.43 % | ff_hot | met, model against the extracted stage |
-| model rise, parameters from the blocks | 5 to 12 us (project row) | 7.89 us | 9.62 us | ss_hot | met, model |
+| rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us (project window 5 to 12) | 7.6 us | 9.3 us | ss_hot | met on the schematic, stage extracted |
+| inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met on the schematic, stage extracted |
+| turn-off to under 100 uA | at most 1 us | 0.017 us | 0.021 us | ss_hot | met on the schematic, stage extracted |
+| pg rising threshold, share of VCORE | 85 to 95 % | 91.3 % | 92.4 % | ss_cold, sample 10 | met on the schematic |
+| pg hysteresis on VSW | at least 20 mV | 70.3 mV | 52.0 mV | ss_cold, sample 13 | met on the schematic |
+| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met on the schematic, stage extracted |
+| VSW under bounce, off | at most 20 mV | 0.10 mV | 0.17 mV | ff_hot | met on the schematic, stage extracted |
+| off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met on the schematic, stage extracted; other corners recorded by a stretch row |
+| quiescent current, both supplies, load excluded, the larger of off and on | at most 15 uA at tt | 8.8 uA (ss_hot) | 9.7 uA at tt, 10.8 uA at ff_hot | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
+| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met on the schematic, stage extracted (function_tt and function) |
+| VSW while supplies come up, off | at most 20 mV | 0.51 mV | 9.5 mV | ff_hot | met on the schematic, stage extracted |
+| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met on the schematic, stage extracted |
+| overcurrent trip, load ramped at 2 mA/us (project) | 25 to 100 mA | 52.8 mA | 59.0 mA | ss_hot | met on the schematic, stage extracted |
+| overcurrent trip, 20 mismatch samples (project) | 25 to 100 mA | 42.3 mA | 68.4 mA | ss_cold | met on the schematic, stage extracted |
+| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.029 us | 0.032 us | ss_hot | met on the schematic, stage extracted |
+| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 37.9 mA | 71.0 mA | ss_cold | met on the schematic, stage extracted |
+| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0054 us | 0.0067 us | ss_hot | met on the schematic, stage extracted |
+| short in ON, FAULT with fault_oc, recovery and a quick re-enable, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met on the schematic, stage extracted |
+| current while off, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.96 uA at ss_cold | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
+| current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.8 uA (ss_hot) | 9.66 uA | tt | met on the schematic, stage extracted |
+| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles (project) | at most 32 us | 22.0 us | 28.4 us | ss_cold | met on the schematic, stage extracted |
+| model rise time against the transistors | at most 15 % | 3.84 % | 4.40 % | ff_hot | met on the schematic, model against the extracted stage |
+| model rise, parameters from the blocks (project) | 5 to 12 us | 7.89 us | 9.62 us | ss_hot | met on the schematic, model |
 | failed checks in the sequencer bench | 0 | 0 | 0 | Icarus | met |
 | unknown outputs after reset | 0 | 0 | 0 | Icarus | met |
 | routing and antenna violations | 0 | 0 | 0 | stock OpenROAD flow, sky130hd | met |
-| setup slack, slow and fast, 5 % derate | at least 0 ns | 9.75 ns | 9.40 ns | slow | met, routed, OpenRCX |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 9.70 ns | 9.35 ns | slow | met, routed, OpenRCX |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.66 ns | 0.20 ns | fast | met, routed, OpenRCX |
 
-Five planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window), two iramp legs wired to itail in bias_mirror (model_rise_window, the model's own rise, 23.7 to 28.9 us) and SETTLE one cycle short in the sequencer (logic_bench, 3 failed checks).
+Six planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window), two iramp legs wired to itail in bias_mirror (model_rise_window, the model's own rise, 23.7 to 28.9 us), SETTLE one cycle short in the sequencer (logic_bench, 6 failed checks) and the sense unit entered at the array's length in oc_sense (oc_trip, a trip at 0.41 to 0.99 mA).
 
-The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner.
+The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on drawn leaves alone.
 
 | Cell | Size | Area | DRC | LVS |
 |---|---|---|---|---|
