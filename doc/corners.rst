@@ -148,3 +148,10 @@ project's 5 to 12 us. ``bias_ok`` asserts at least 1.09 V below the least VDD5
 of 4.5 V, and the core rail is seen at least 0.52 V below the least VCORE of
 1.62 V, so neither detector can hold the macro off inside the supply ranges. The nominal column is a run of the same
 benches without mismatch, which ``make mismatch`` also makes.
+
+These records were taken before the bias was gated by ``on5``. Since then
+``bias_ok`` runs only while the switch is on, so benches/thresholds.sp now holds
+``on`` high. A nominal run of the changed bench at ss_cold gives 3.39 V for
+``bias_ok`` and 1.08 V for the core rail, the same as the nominal column above
+(``signoff sim crossings/crossings.toml thresholds --corner ss_cold --samples
+0``). The 20-sample records were not run again.

@@ -297,7 +297,10 @@ mirror, at each corner (no mismatch).
 .. image:: plots/iq.png
 
 Quiescent current of each supply with the switch off and on, load excluded.
-The specification bounds the larger of the two sums at tt.
+The specification bounds the larger of the two sums at tt. This plot was drawn
+before the bias was gated off with the switch, so its off bars show the earlier
+4.0 uA of VDD5 and 1.8 uA of VCORE at tt. The off state now draws 0.68 uA at
+tt (see Off state).
 
 The curves are made by ``make plots``, which runs ``signoff sim`` on
 plots/plots.toml for the transistor curves and ``make records`` for the model

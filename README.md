@@ -99,6 +99,8 @@ make        # netlists, layouts, the sequencer, the model, and every bench at th
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
+`make test` is what .ci/run calls. From a clean clone with an empty HOME, .ci/run took 26 minutes (1,578 s) on a machine with 8 cores, of which the tetrail configuration's benches took 21 minutes and its four planted faults 5 minutes. signoff runs the benches side by side on the cores it finds.
+
 Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
 
 The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt and ss_hot, over 0.1 to 10 nF and 0 to 20 mA of load and writes doc/records/model_rise.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
