@@ -50,62 +50,115 @@ set the passives against the transistors.
 Results
 -------
 
-Run ``make crossings`` on the macro with switch_array and ramp_driver from
-their extracted layouts and the other leaves as schematics. Every row of the
-specification held at every crossing, and no block stopped working, so no
-crossing became a row of signoff/tetrail.toml. The toggle counts under bounce
-(power-good and driver, on and off) and the start-up power-good assertions were
-0 everywhere, and the sequence with the sequencer in d_cosim completed at every
-crossing.
+The crossings were run again once the overcurrent trip and the low-power off
+state were in, with switch_array and ramp_driver from their extracted layouts
+and the other leaves, oc_sense among them, as schematics. ``make crossings``
+runs the benches in signoff's order, which puts the sequencer benches in the
+middle, and it would not have finished in the time at hand. It was stopped
+once drop, rise, turnoff, bounce_on, bounce_off, leak and iq had run at every
+crossing, and the other benches except top were run in further calls of
+``signoff sim crossings/crossings.toml BENCH ... --samples 0`` at the same
+thirteen crossings. The top bench was not run at the crossings in this
+version. The previous version's run completed its sequence at every crossing,
+and top_fault, which drives the same sequencer through a short, a recovery and
+a quick re-enable, completed at every crossing here.
 
-=============== ====== ===== ====== ===== ===== ===== ====== ======= ===== =======
-Crossing        drop   rise  inrush toff  pg    hyst  bounce leak    iq    startup
-                mV     us    mA     us    %     mV    mV     uA      uA    mV
-=============== ====== ===== ====== ===== ===== ===== ====== ======= ===== =======
-fs_cold_low     9.31   6.93  0.194  0.015 91.79 55.8  0.107  <0.001  8.96  0.56
-fs_cold_high    8.37   8.31  0.198  0.015 91.47 55.9  0.107  <0.001  10.64 0.76
-fs_hot_low      14.50  7.09  0.190  0.019 92.13 67.1  0.112  0.008   7.84  0.88
-fs_hot_high     12.85  8.46  0.195  0.018 91.74 67.0  0.112  0.010   9.12  1.30
-sf_cold_low     8.66   6.92  0.194  0.015 91.65 51.3  0.107  <0.001  9.08  0.62
-sf_cold_high    7.95   8.29  0.198  0.014 91.35 51.3  0.107  <0.001  10.77 0.83
-sf_hot_low      13.37  7.08  0.191  0.018 91.98 62.3  0.238  0.246   7.91  11.01
-sf_hot_high     12.11  8.45  0.195  0.017 91.62 62.2  0.248  0.287   9.19  16.62
-fs_contention   7.96   6.93  0.194  0.015 91.79 55.8  0.107  <0.001  9.76  0.61
-ss_cold_drive   10.56  8.31  0.198  0.015 91.47 56.0  0.106  <0.001  9.83  0.70
-ff_hot_low      12.74  6.45  0.209  0.017 91.97 62.0  0.164  0.101   8.45  5.91
-ss_hot_rc_low   16.04  7.70  0.215  0.017 91.75 67.4  0.121  0.024   9.34  2.21
-ff_hot_rc_high  12.67  9.25  0.177  0.018 91.62 62.3  0.164  0.118   8.85  7.32
-=============== ====== ===== ====== ===== ===== ===== ====== ======= ===== =======
+Every row of the specification held at every crossing, with one exception in
+the quiescent figure, which the specification binds at tt only: at fs_hot_high
+the iq bench's start left the trip latch balanced and the macro drew 92.7 uA
+while off (below). No crossing became a row of signoff/tetrail.toml. The toggle counts
+under bounce (power-good and driver, on and off) and the start-up power-good
+assertions were 0 everywhere.
 
-Two figures come nearest their limits. VSW reaches 16.6 mV against 20 mV while
-the supplies come up at sf_hot_high, in the windows where the supplies ramp in
-either order and the reference arrives late (cases A to C of the startup
-bench). The same crossing gives the highest off-state leakage, 0.29 uA, which
-the specification binds at ff_hot only (2 uA). The largest drop is 16.0 mV at ss_hot_rc_low, where low-sheet rail metal
-does not make up for the slow header at 4.5 V of gate drive. The rise stays
-between 6.4 and 9.2 us, inside the project's 5 to 12 us window.
+=============== ======== ======== ========= ======== ======== ======== ========= ======== ======== ==========
+Crossing        drop mV  rise us  inrush mA toff us  pg %     hyst mV  bounce mV leak uA  iq on uA startup mV
+=============== ======== ======== ========= ======== ======== ======== ========= ======== ======== ==========
+fs_cold_low     9.31     6.93     0.194     0.016    91.80    55.8     0.107     <0.001   9.69     0.49
+fs_cold_high    8.37     8.31     0.199     0.015    91.48    55.9     0.107     <0.001   11.36    0.68
+fs_hot_low      14.50    7.09     0.191     0.020    92.15    67.0     0.112     0.008    8.47     0.81
+fs_hot_high     12.85    8.46     0.195     0.019    91.76    66.9     0.112     0.010    9.75     1.22
+sf_cold_low     8.66     6.92     0.195     0.016    91.66    51.2     0.107     <0.001   9.84     0.54
+sf_cold_high    7.95     8.29     0.199     0.015    91.36    51.3     0.107     <0.001   11.53    0.74
+sf_hot_low      13.37    7.08     0.191     0.019    92.00    62.3     0.238     0.246    8.58     11.02
+sf_hot_high     12.11    8.45     0.195     0.018    91.64    62.2     0.248     0.287    9.85     16.68
+fs_contention   7.96     6.93     0.194     0.016    91.81    55.8     0.107     <0.001   10.48    0.53
+ss_cold_drive   10.56    8.31     0.199     0.016    91.48    56.0     0.106     <0.001   10.56    0.62
+ff_hot_low      12.74    6.45     0.210     0.018    91.99    61.9     0.164     0.101    9.17     5.87
+ss_hot_rc_low   16.04    7.70     0.215     0.018    91.78    67.3     0.121     0.024    9.97     2.15
+ff_hot_rc_high  12.67    9.25     0.178     0.019    91.64    62.2     0.164     0.118    9.66     7.26
+=============== ======== ======== ========= ======== ======== ======== ========= ======== ======== ==========
 
-The level shifter's block bench gives these figures on the same runs
+Two figures of the specification come nearest their limits, as before. VSW
+reaches 16.7 mV against 20 mV while the supplies come up at sf_hot_high, in the
+windows where the supplies ramp in either order and the reference arrives late
+(cases A to C of the startup bench). The same crossing gives the highest
+off-state leakage, 0.29 uA, which the specification binds at ff_hot only
+(2 uA). The largest drop is 16.0 mV at ss_hot_rc_low, where low-sheet rail
+metal does not make up for the slow header at 4.5 V of gate drive. The rise
+stays between 6.4 and 9.3 us, inside the project's 5 to 12 us window. The iq on
+column is the on-state current, which is above the project's 10 uA budget (set
+at tt) at the crossings with VDD5 at 5.5 V and -40 °C, 11.5 uA at most, and
+below the specification's 15 uA.
+
+The trip and the power states at the same crossings:
+
+=============== ========= ======== ======== =========== =========== ============ ========
+Crossing        iq off uA gate us  trip mA  short on us start pk mA start off us fault ok
+=============== ========= ======== ======== =========== =========== ============ ========
+fs_cold_low     0.73      20.8     55.5     0.031       55.1        0.0056       1
+fs_cold_high    1.11      25.7     53.2     0.027       63.2        0.0052       1
+fs_hot_low      0.49      20.8     52.5     0.034       26.0        0.0062       1
+fs_hot_high     92.66     25.7     51.3     0.031       30.1        0.0058       1
+sf_cold_low     0.66      21.1     54.8     0.029       101.9       0.0056       1
+sf_cold_high    1.03      26.1     51.8     0.026       108.8       0.0051       1
+sf_hot_low      0.69      21.1     53.0     0.033       57.5        0.0066       1
+sf_hot_high     0.97      26.1     51.0     0.030       64.4        0.0062       1
+fs_contention   1.11      26.3     51.4     0.032       54.9        0.0051       1
+ss_cold_drive   0.62      20.3     64.5     0.027       79.1        0.0057       1
+ff_hot_low      0.61      19.4     55.1     0.031       54.5        0.0062       1
+ss_hot_rc_low   0.44      18.8     59.0     0.029       38.5        0.0061       1
+ff_hot_rc_high  0.90      28.1     58.3     0.031       71.6        0.0066       1
+=============== ========= ======== ======== =========== =========== ============ ========
+
+The trip sits at 51.0 to 64.5 mA (without mismatch), a short in ON is off within
+34 ns, and a short at turn-on peaks at 26 to 109 mA, the highest at sf_cold_high
+against the project's 150 mA. The gate reaches 0.5 V from VDD5 within 28.1 us
+at every crossing, against RAMP's 32 cycles.
+
+Two findings are left open. The off-state current exceeds the project's 1 uA
+(set at tt) at the crossings with VDD5 at 5.5 V and -40 °C, 1.11 uA at most.
+Which of the blocks that stay biased while off carries the extra current was
+not looked at.
+At fs_hot_high the iq bench read 92.7 uA while off. The bench starts from a DC
+operating point with VDD5 already up, and there the trip latch of oc_sense sat
+at its balanced point (``tripped`` at 2.67 V), with both of its weak inverters
+conducting, for the whole off window. The same deck run to 16 us in place of
+80 us started untripped and read 0.60 uA. A noiseless transient never leaves a
+balanced latch, while a real one falls to a side within nanoseconds, but the
+latch has no state forced when VDD5 is already present at the start, and it
+should get one.
+
+The level shifter's block bench gives these figures on the same crossings
 (schematic). The worst contention case is fs_contention, where ``on5`` still
 rises within 2.3 ns of ``on``.
 
-================ ======== ========= ============ ==============
-Crossing         on (ns)  off (ns)  detector us  on5 at power-up
-================ ======== ========= ============ ==============
-fs_cold_low      2.63     1.50      0.157        0.059 V
-fs_cold_high     2.16     1.07      0.167        0.060 V
-fs_hot_low       3.40     1.70      0.389        0.039 V
-fs_hot_high      2.83     1.29      0.340        0.041 V
-sf_cold_low      2.60     1.72      0.267        0.047 V
-sf_cold_high     2.14     1.11      0.272        0.048 V
-sf_hot_low       3.31     1.74      0.480        0.024 V
-sf_hot_high      2.77     1.29      0.425        0.025 V
-fs_contention    2.34     1.43      0.046        0.060 V
-ss_cold_drive    2.75     1.32      0.343        0.057 V
-ff_hot_low       2.90     1.42      0.351        0.031 V
-ss_hot_rc_low    3.45     1.46      0.511        0.040 V
-ff_hot_rc_high   2.68     1.22      0.395        0.025 V
-================ ======== ========= ============ ==============
+=============== ======== ======== =========== ===================
+Crossing        on (ns)  off (ns) detector us on5 at power-up (V)
+=============== ======== ======== =========== ===================
+fs_cold_low     2.63     1.50     0.157       0.059
+fs_cold_high    2.16     1.07     0.167       0.060
+fs_hot_low      3.40     1.70     0.389       0.039
+fs_hot_high     2.83     1.29     0.340       0.041
+sf_cold_low     2.60     1.72     0.267       0.047
+sf_cold_high    2.14     1.11     0.272       0.048
+sf_hot_low      3.31     1.74     0.480       0.024
+sf_hot_high     2.77     1.29     0.425       0.025
+fs_contention   2.34     1.43     0.046       0.060
+ss_cold_drive   2.75     1.32     0.343       0.057
+ff_hot_low      2.90     1.41     0.351       0.031
+ss_hot_rc_low   3.45     1.46     0.511       0.040
+ff_hot_rc_high  2.68     1.22     0.395       0.025
+=============== ======== ======== =========== ===================
 
 The detector column is the time from VCORE falling through half its level to
 ``on5`` falling, and the last column the highest ``on5`` while VDD5 comes up

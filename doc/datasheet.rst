@@ -105,7 +105,7 @@ Event                                           Time
 =============================================== ===========================
 enable rises                                    0
 on rises (RAMP)                                 2 to 3 us
-bias up, ramp starts                            about 3 us after on
+bias up, ramp starts                            about 2 us after on
 VSW 10 to 90 %                                  7.6 to 9.3 us, 7.7 us at tt
 gate within 0.5 V of VDD5                       22.0 to 28.4 us after on
 SETTLE                                          32 cycles after on
@@ -212,8 +212,9 @@ Current while on                both supplies, no load     8.81     9.66     10.
 
 The project's limits are at most 1 uA off and at most 10 uA on, both at tt,
 and the off-state current at the other corners is recorded by a stretch row.
-The bias takes about 3 us to start after ``on`` rises, which delays the ramp by
-as much and is covered by RAMP's least time. pg reads not good while the bias
+The bias takes about 2 us to start after ``on`` rises (``bias_ok`` rose 1.8 us
+after ``on`` at tt in a scratch run of the macro), which delays the ramp by as
+much and is covered by RAMP's least time. pg reads not good while the bias
 is off, because a comparator with no tail reads not good and ``bias_ok`` falls
 with the mirror.
 

@@ -2,7 +2,7 @@
 # and keeps signoff's table and each bench's figures in build/crossings.
 # With the argument "table" it only writes the figures again from the last run.
 set config crossings/crossings.toml
-set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup oc_trip short_on short_start block_level_shifter top top_fault}
+set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top oc_trip short_on short_start top_fault block_level_shifter}
 set out build/crossings
 set table_only [expr {[lindex $argv 0] eq "table"}]
 set cores [expr {[string is integer -strict [lindex $argv 0]] ? [lindex $argv 0] : 6}]

@@ -86,7 +86,7 @@ The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS:
 
 ![power stage](doc/power_stage.png)
 
-The picture is made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS, ramp_driver on the left and switch_array on the right. doc/corners.rst holds the runs outside the locked corners: every bench at thirteen crossings of process, supply, temperature and passives, and mismatch of the ramp and of the two supply detectors.
+The picture is made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS, ramp_driver on the left and switch_array on the right. doc/corners.rst holds the runs outside the locked corners: the benches at thirteen crossings of process, supply, temperature and passives (all but top were run again with the trip and the off state), and mismatch of the ramp and of the two supply detectors. It also records two open findings at the crossings: the off-state current reaches 1.11 uA with VDD5 at 5.5 V and -40 °C, and at fs_hot_high the iq bench's DC start left the trip latch balanced, drawing 92.7 uA.
 
 Every row of the specification is built and met, so `signoff/pending` is empty. Both configurations end in SIGNOFF PASS.
 
