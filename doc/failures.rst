@@ -239,3 +239,15 @@ The plan allowed the trip comparator 8 mV of offset at 3 sigma. The 20-sample
 runs of oc_trip give a trip sigma of 5.5 mA at tt and 7.2 mA at ss_cold, which
 is about 12 mV at 3 sigma at the array's 0.76 ohm. The trip still stays inside
 25 to 100 mA in every sample (42.3 to 68.5 mA), so the pair was left at 6/3 um.
+
+Trip latch balanced at a DC start
+---------------------------------
+
+At the fs_hot_high crossing the iq bench read 92.7 uA while off. The bench
+starts from a DC operating point with VDD5 already up, and ngspice found the
+oc_sense trip latch at its balanced point (``tripped`` at 2.67 V), where both of
+its weak inverters conduct. A noiseless transient never leaves that point, so
+the current stayed for the whole off window. The same deck run to 16 us in
+place of 80 us started untripped and read 0.60 uA (scratch run). The latch's
+MIM capacitors set its state only while VDD5 ramps. Not fixed yet: the latch
+needs a state forced when VDD5 is present from the start.
