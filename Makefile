@@ -62,7 +62,7 @@ flow:
 
 # every bench of the macro at the typical corner, with the table signoff leaves
 tt: netlists layout rtl model
-	tclsh scripts/tt_table.tcl signoff/tetrail.toml
+	tclsh scripts/tt_table.tcl
 
 # every bench once at the crossings outside the locked corners, fs contention too
 crossings: netlists layout rtl

@@ -12,7 +12,8 @@ VIN in 0 pwl(0 0 60u 0 60.001u {vdd} 90u {vdd} 90.001u 0 100u 0 100.001u {vdd} 1
 RIN in a 1k
 XBUF a 0 0 vcore vcore on sky130_fd_sc_hd__buf_1
 
-X1 on vcore_dut vdd5 0 on5 onb5 core_low level_shifter
+* mode pins at the default rate, qod high
+X1 on vcore_dut vdd5 0 on5 onb5 core_low 0 0 vcore slew0_5 slew0b_5 slew1_5 dis5 level_shifter
 
 * ramp driver gates
 XL1 vdd5 on5 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1

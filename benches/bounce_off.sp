@@ -5,6 +5,7 @@
 vcore vcore_dc 0 {vdd}
 vbounce vcore_src vcore_dc pwl(0 0 0.5n 0.15 9.5n 0.15 10.5n -0.15 19.5n -0.15 20n 0) td={tb} r=0
 .include rig.inc
+.include default_modes.inc
 viref_en iref_en 0 1
 vdd5 VDD5 0 {vdd5}
 

@@ -1,6 +1,7 @@
 * leak: current into the domain through the off switch, rail held at 0 V
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
+.include default_modes.inc
 viref_en iref_en 0 1
 vdd5 VDD5 0 {vdd5}
 

@@ -1,6 +1,7 @@
 * oc_trip: load current ramped slowly through the trip, header current when oc rises
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
+.include default_modes.inc
 viref_en iref_en 0 1
 vdd5 VDD5 0 {vdd5}
 

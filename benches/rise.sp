@@ -1,6 +1,7 @@
 * rise: turn-on of the switched rail into 1 nF and a 10 mA sink
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
+.include default_modes.inc
 viref_en iref_en 0 1
 vdd5 VDD5 0 {vdd5}
 

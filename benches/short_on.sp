@@ -1,6 +1,7 @@
 * short_on: 1 ohm closed across the switched rail while on, switch current until it is off
 .param vdd=1.8 vdd5=5 iref=1u ts=30u
 .include rig.inc
+.include default_modes.inc
 viref_en iref_en 0 1
 vdd5 VDD5 0 {vdd5}
 

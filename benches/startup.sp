@@ -1,6 +1,7 @@
 * startup: supplies in both orders, the reference late, core-rail dropouts
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
+.include default_modes.inc
 cdomain VSW 0 1n
 
 * A: VDD5 first. B: VCORE first. C: the reference late.

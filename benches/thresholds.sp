@@ -1,6 +1,7 @@
 * thresholds: VDD5 at which bias_ok asserts, VCORE at which the core rail is seen
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
+.include default_modes.inc
 cdomain VSW 0 1n
 viref_en iref_en 0 1
 

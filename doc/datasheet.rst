@@ -13,7 +13,9 @@ and a small sequencer on the 1 MHz core clock holds the domain's isolation
 until pg has been good for 16 cycles. A sense unit beside the header turns the
 switch off by itself when the domain draws more than about 55 mA, for example
 into a short, and the sequencer reports it. While the switch is off, the bias is
-gated off as well, so the whole macro draws under 1 uA.
+gated off as well, so the whole macro draws under 1 uA. Four ramp rates can be
+chosen (``slew``), and the discharge of the idle rail can be left off (``qod``)
+so that the domain keeps its charge.
 
 The macro is meant for domains of up to about 10 mA at 1.8 V. With 10 mA drawn,
 VSW sits 8 to 17 mV below VCORE, including the metal from the macro's pins to
@@ -49,7 +51,8 @@ from IREF, and the 1 MHz clock.
 The domain's decoupling sets the inrush. At the designed slope, 1 nF draws
 0.19 mA above the load while the rail rises (0.21 mA at ff_hot), so the
 specification's 1.5 mA is reached at about 7 nF at ff_hot and 8 nF at tt
-(model records below). A larger decoupling needs a slower ramp.
+(model records below). A larger decoupling needs a slower ramp: at slew 10 and
+11 the same inrush allows 9 and 11 nF (see Ramp rate and output discharge).
 
 Pins
 ----
@@ -71,11 +74,14 @@ iso_n    output    VCORE logic               low holds the domain's isolation
 fault    output    VCORE logic               pg timed out or was lost, or the trip fired
 fault_oc output    VCORE logic               with fault, the overcurrent trip fired
 oc       output    VCORE logic               the trip latch is set
+slew     input     VCORE logic, 2 bits       ramp rate, taken when the sequencer leaves OFF
+qod      input     VCORE logic               1 discharges the idle rail (default), 0 leaves it
 ======== ========= ========================= ============================================
 
 ``on``, ``pg`` and ``oc`` join the analog macro and the sequencer inside
-tetrail. They are listed because the analog macro can also be driven on its
-own.
+tetrail, and so do the macro's ``slew0``, ``slew1`` and ``qod`` pins, which the
+sequencer drives from its registered ``slew_q`` and ``qod_q``. They are listed
+because the analog macro can also be driven on its own.
 
 Sequence
 --------
@@ -90,15 +96,16 @@ State    on   iso_n  fault fault_oc Leaves when
 ======== ==== ====== ===== ======== ===========================================================
 OFF      0    0      0     0        enable high, synchronised pg low and 4 cycles in OFF, to RAMP
 RAMP     1    0      0     0        enable low, to OFF; oc after its first 4 cycles, to FAULT;
-                                    pg after its first 32 cycles, to SETTLE; 64 cycles
-                                    without pg, to FAULT
+                                    pg after its least time for the rate, to SETTLE;
+                                    64 or 128 cycles without pg, to FAULT
 SETTLE   1    0      0     0        enable low, to OFF; pg lost or oc, to FAULT; 16 cycles, to ON
 ON       1    1      0     0        enable low, to DRAIN; pg lost or oc, to FAULT
 DRAIN    1    0      0     0        one cycle, to OFF
 FAULT    0    0      1     oc seen  enable low, to OFF
 ======== ==== ====== ===== ======== ===========================================================
 
-A normal power-up, with the 1 MHz clock and 1 nF and 10 mA on VSW:
+A normal power-up at the default rate, with the 1 MHz clock and 1 nF and 10 mA
+on VSW:
 
 =============================================== ===========================
 Event                                           Time
@@ -108,8 +115,8 @@ on rises (RAMP)                                 2 to 3 us
 bias up, ramp starts                            about 2 us after on
 VSW 10 to 90 %                                  7.6 to 9.3 us, 7.7 us at tt
 gate within 0.5 V of VDD5                       22.0 to 28.4 us after on
-SETTLE                                          32 cycles after on
-iso_n rises (ON)                                48 cycles after on
+SETTLE                                          32 cycles after on, slew 00
+iso_n rises (ON)                                48 cycles after on, slew 00
 =============================================== ===========================
 
 RAMP accepts pg only after 32 cycles, although pg arrives about 15 us after
@@ -123,9 +130,10 @@ is fully on. The 32 cycles cover the bias start and the gate's climb to within
 At power-down, ``enable`` falls, ``iso_n`` falls 2 to 3 us later (DRAIN), and
 ``on`` falls one cycle after that, so the domain is isolated a full cycle before
 the switch opens. The switch current falls below 100 uA within 20 ns of ``on``
-falling. If pg has not arrived 64 cycles after ``on`` rose, the sequencer turns
-the switch off and raises ``fault``. That is more than three times the slowest
-rise that the specification allows (20 us). If pg is lost in SETTLE or ON, the
+falling. If pg has not arrived 64 cycles after ``on`` rose (128 cycles at slew
+10 and 11), the sequencer turns the switch off and raises ``fault``. That is
+more than three times the slowest rise that the specification allows (20 us),
+and more than twice the latest pg of the rate. If pg is lost in SETTLE or ON, the
 switch turns off, ``fault`` rises and ``iso_n`` falls at the same clock edge as
 ``on``, because the domain is already failing. ``fault`` holds until ``enable``
 is taken low. A request made during DRAIN or FAULT is kept, and acted on once
@@ -157,7 +165,8 @@ reached its threshold, read as no trip.
 
 A trip sets a latch on VDD5 that turns the ramp driver off directly, with no
 clock: the driver's input is ``onb5`` or the latch, so the gate is pulled down
-at once and the idle-rail discharge device turns on. The latch
+at once. The idle-rail discharge device follows ``on``, so with qod high it
+turns on when the sequencer opens the switch, two to three cycles later. The latch
 raises ``oc``, and the sequencer goes to FAULT with ``fault_oc``. The latch is
 not cleared when ``on`` falls, so the trip stays readable through FAULT and
 OFF. It is held in reset from the start of the next on period until the bias is
@@ -199,7 +208,7 @@ gate to VDD5, so the ramp, the comparator tails and the trip currents all stop
 and the bench's sink has nothing to sink. The feet of both power-good dividers
 open, so the VCORE divider draws nothing either. The header stays off through
 the level shifter's latch and the gate pull-down, which are static, and the
-idle rail is held by the discharge device. What still draws current is the
+idle rail is held by the discharge device while qod is high. What still draws current is the
 VCORE-present detector and the ``bias_ok`` pull-down, which both run from VDD5
 and guard the start-up.
 
@@ -217,6 +226,63 @@ after ``on`` at tt in a scratch run of the macro), which delays the ramp by as
 much and is covered by RAMP's least time. pg reads not good while the bias
 is off, because a comparator with no tail reads not good and ``bias_ok`` falls
 with the mirror.
+
+Ramp rate and output discharge
+------------------------------
+
+The ramp current, and with it the slope of VSW, is chosen by ``slew``. The
+sequencer registers ``slew`` and ``qod`` as it leaves OFF, so they hold through
+an on period and the off period after it, and a change while the switch is on
+takes effect at the next turn-on. The bits reach VDD5 through three static
+latch shifters beside the ``on`` shifter, which share its VCORE-present
+detector, so while VCORE is away they read the default rate and qod high.
+bias_mirror sums four legs of its ramp mirror (1.6 uA always, 0.4 uA unless
+slew is 11, 1.0 uA while slew1 is low and 3.0 uA at slew 01), each switched
+by a PMOS after its cascode. Every rate holds the specification's rise of 2 to
+20 us into 1 nF at every corner, and each has its own least RAMP time, which
+covers the bias start and the gate's climb to within 0.5 V of VDD5 with at
+least 10 % to spare.
+
+===== ============ ============================== ============================== ======================== ========== ========
+slew  Ramp current Rise into 1 nF, min, tt, max   Inrush into 1 nF, min to max   Largest decoupling and   Least RAMP Timeout
+                                                                                 its inrush, min to max   time
+===== ============ ============================== ============================== ======================== ========== ========
+00    3 uA         7.53, 7.67, 9.26 us            0.178 to 0.214 mA              6 nF, 1.05 to 1.27 mA    32 cycles  64 cycles
+01    6 uA         3.78, 3.84, 4.63 us            0.352 to 0.424 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
+10    2 uA         11.24, 11.47, 13.86 us         0.120 to 0.145 mA              9 nF, 1.05 to 1.27 mA    48 cycles  128 cycles
+11    1.6 uA       14.30, 14.50, 17.44 us         0.096 to 0.115 mA              11 nF, 1.02 to 1.23 mA   60 cycles  128 cycles
+===== ============ ============================== ============================== ======================== ========== ========
+
+The slowest rise is slew 11 at ss_hot, 12.8 % below the 20 us limit, and the
+gate's climb takes longest at ss_cold: 28.9, 15.5, 42.0 and 52.8 us for slew 00
+to 11 (``rise_modes`` bench, figures gate_XX_us, and ``drop`` for slew 00).
+The inrush grows with the decoupling, so the largest decoupling that keeps
+within the specification's 1.5 mA is about 16 % lower at ff_hot than at tt,
+and the table gives values with margin at ff_hot.
+
+With ``qod`` high, the discharge device (8/0.5 um, gate ``dis5``) holds the
+idle rail at VSS. With ``qod`` low, it stays off and the domain's decoupling
+keeps its charge, so a short off period costs less energy at the next turn-on,
+and a domain can be measured while it floats. A ramp onto such a charged rail
+sees pg within microseconds of the bias returning, while the gate is still far
+below VSW plus a threshold, and RAMP's least time is what keeps the domain
+isolated until the header can carry the load. The ``top_fault`` bench runs that
+case (slew 10, qod low, a new request 20 us after a turn-off) into ON. The
+specification's off-rail rows (bounce while off, start-up) are judged with qod
+high.
+
+=============================== ============================ ======== ======== ======== ===== ===========
+Parameter                       Condition                    Min      Typ      Max      Unit  Source
+=============================== ============================ ======== ======== ======== ===== ===========
+Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   extracted
+VSW 5 us after turn-off         qod high, 1 nF, no load      0.006    0.006    0.031    mV    extracted
+VSW kept 20 us after turn-off   qod low, 1 nF, no load       99.5     99.5     99.6     %     extracted
+VSW under 300 mVpp bounce, off  qod low, rail empty          0.108    0.108    1.38     mV    extracted
+=============================== ============================ ======== ======== ======== ===== ===========
+
+The project's limits are at most 500 ohm, at most 20 mV after 5 us, at least
+90 % kept, and at most 20 mV with no pg or driver toggle under bounce, at
+every corner.
 
 Electrical characteristics
 --------------------------

@@ -7,7 +7,7 @@ design work. The cases of the second review (S1 to S3) were checked against the
 built circuits and the sequencer. The overcurrent trip, the low-power off state,
 the ramp rates and the drawing of the whole macro had a review of their own (P1
 to P5) before they were designed. Each row names the run that covers it, and
-the rows of P4 and P5 say that their work is not built yet.
+the row of P5 says that its work is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -148,11 +148,16 @@ the rows of P4 and P5 say that their work is not built yet.
        3.5 us into RAMP, and the load would be released while the gate is
        still far below VSW plus a threshold.
      - high
-     - RAMP accepts pg only after 32 cycles. That covers the bias start and
+     - RAMP accepts pg only after a least time for its rate, 32, 20, 48 and
+       60 cycles at slew 00, 01, 10 and 11. That covers the bias start and
        the gate's climb to within 0.5 V of VDD5, which takes longest at
        ss_cold (VDD5 at 5.5 V), not at ss_hot as planned (doc/failures.rst).
      - ``drop`` bench figure gate_us, row ramp_least (at most 32 us at every
-       corner); ``logic`` bench case ramp_least_time
+       corner); ``rise_modes`` figures gate_01_us to gate_11_us, rows
+       ramp_least_01 to ramp_least_11; ``logic`` bench cases ramp_least_time
+       and rate_least_time (every rate); ``top_fault`` bench, case D (slew 10, qod low, a
+       re-enable 20 us after a turn-off onto the charged rail ends in ON with
+       the rail held), row top_fault
    * - P3
      - A 1 ohm short in ON. pg falls through the tap filter at about the time
        the trip fires, and a latch cleared by ``on`` falling would never report
@@ -167,10 +172,10 @@ the rows of P4 and P5 say that their work is not built yet.
      - The planned slow ramp rates gave 15 to 40 us into 1 nF against the
        specification's 2 to 20 us.
      - medium
-     - Rates of 3, 6, 2 and 1.6 uA, each to be held to 2 to 20 us at every
+     - Rates of 3, 6, 2 and 1.6 uA, each held to 2 to 20 us at every
        corner.
-     - Not built yet. The selectable ramp rate and its ``rise_modes`` bench
-       come with the next step of the macro.
+     - ``rise_modes`` bench, rows rise_slew_00 to rise_slew_11 (the slowest,
+       slew 11 at ss_hot, is 17.4 us)
    * - P5
      - Once the macro's rails are drawn and extracted for capacitance only, the
        drop and trip rows would run on ideal metal.

@@ -251,3 +251,29 @@ the current stayed for the whole off window. The same deck run to 16 us in
 place of 80 us started untripped and read 0.60 uA (scratch run). The latch's
 MIM capacitors set its state only while VDD5 ramps. Not fixed yet: the latch
 needs a state forced when VDD5 is present from the start.
+
+Discharge path above 500 ohm at ss_hot
+--------------------------------------
+
+Once the discharge device had its own gate (``dis5``, the NOR of ``on5`` and
+the inverted qod latch), the discharge bench measured the idle rail's path to
+VSS with a 100 uA probe: 439 ohm at tt, 479 ohm at ff_hot and 567 ohm at
+ss_hot, where 4.5 V of gate drive at 85 C leaves the 4/0.5 device above the
+500 ohm that the discharge select allows. The device is now 8/0.5 in two
+fingers in the same footprint of layout/ramp_driver.tcl (the source in the
+centre strip goes down to the bottom plates, and the two drains are joined on
+metal2 above it), which gives 282 ohm at ss_hot and 238 ohm at ff_hot (discharge
+bench, ``signoff sim`` at those corners, stage extracted).
+
+False trips at turn-on under mismatch
+-------------------------------------
+
+With the mode latches and the rate legs added, the fixed-seed mismatch draws
+fall on the devices differently, and sample 9 of the oc_trip bench set the trip
+latch at turn-on at every corner (0.02 mA at ss_cold, 0.26 mA at tt, 0.27 mA at
+ff_hot, from ``signoff sim`` with 20 samples at the four corners). Its trip
+comparator's random offset outweighed the built-in offset towards no trip, so
+with both inputs at VSS before the gate reaches its threshold it read a trip.
+The built-in offset of about 9 mV (M9 15 % wider than its diode M8) was only
+about two sigma of the comparator's offset (3 sigma near 12 mV, see above).
+M9 is now 30 % wider than M8.

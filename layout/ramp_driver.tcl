@@ -69,7 +69,7 @@ foreach column {14.7 46.76 78.82} {
 # downwards. The offsets below are those of the generated strips and gate contacts.
 device M1 sky130_fd_pr__pfet_g5v0d10v5 $x1 $y1 w 2 l 1 nf 1 botc 0
 device M2 sky130_fd_pr__nfet_g5v0d10v5 $x2 $y2 w 5 l 0.5 nf 2 botc 0
-device M3 sky130_fd_pr__nfet_g5v0d10v5 $x3 $y3 w 4 l 0.5 nf 1 botc 0
+device M3 sky130_fd_pr__nfet_g5v0d10v5 $x3 $y3 w 4 l 0.5 nf 2 botc 0
 
 # M1 drain to the gate bus
 rect metal1 [expr {$x1 + 0.53}] 63.7 [expr {$x1 + 0.76}] 65.7
@@ -105,33 +105,40 @@ foreach side {-1 1} {
     rect locali [expr {$strip - 0.085}] 64.8 [expr {$strip + 0.085}] 65.5
 }
 
-# M3 source to the bottom plates
-rect metal1 [expr {$x3 - 0.51}] 64.7 [expr {$x3 - 0.28}] 65.5
-rect metal1 [expr {$x3 - 2.0}] 64.7 [expr {$x3 - 0.28}] 65.0
-stack [expr {$x3 - 2.0}] 64.85 1 3
-rect metal3 [expr {$x3 - 2.25}] 61.6 [expr {$x3 - 1.75}] 65.1
-rect locali [expr {$x3 - 0.48}] 64.8 [expr {$x3 - 0.31}] 65.5
+# M3 source (centre strip) down to the bottom plates, tied to its guard ring
+rect metal1 [expr {$x3 - 0.115}] 63.7 [expr {$x3 + 0.115}] 65.5
+stack $x3 63.7 1 3
+rect metal3 [expr {$x3 - 0.25}] 61.6 [expr {$x3 + 0.25}] 63.95
+rect locali [expr {$x3 - 0.085}] 64.8 [expr {$x3 + 0.085}] 65.5
 
-# M3 drain east to vsw
-rect metal1 [expr {$x3 + 0.28}] 64.7 [expr {$x3 + 0.51}] 65.5
-rect metal1 [expr {$x3 + 0.28}] 64.7 [expr {$x3 + 2.0}] 65.0
-stack [expr {$x3 + 2.0}] 64.85 1 3
+# M3 drains (outer strips) joined on metal2 over the source, east to vsw
+foreach side {-1 1} {
+    set strip [expr {$x3 + $side * 0.79}]
+    rect metal1 [expr {$strip - 0.115}] 64.7 [expr {$strip + 0.115}] 65.5
+    stack $strip 64.85 1 2
+}
+rect metal2 [expr {$x3 - 1.04}] 64.6 [expr {$x3 + 2.25}] 65.1
+stack [expr {$x3 + 2.0}] 64.85 2 3
 rect metal3 [expr {$x3 + 1.75}] 64.35 $east 66.35
 
-# onb5 rail over the gate contacts
+# onb5 rail over the M1 and M2 gate contacts
 rect metal1 [expr {$x2 - 0.625}] [expr {$y2 + 2.505}] [expr {$x2 + 0.625}] [expr {$y2 + 2.735}]
 rect metal1 [expr {$x1 - 0.25}] [expr {$y1 + 1.025}] [expr {$x1 + 0.25}] $north
 rect metal1 [expr {$x2 - 0.25}] [expr {$y2 + 2.505}] [expr {$x2 + 0.25}] $north
+rect metal1 [expr {$x1 - 0.25}] [expr {$north - 0.5}] [expr {$x2 + 0.25}] $north
+
+# M3 gates on their own pin, dis5
+rect metal1 [expr {$x3 - 0.625}] [expr {$y3 + 2.005}] [expr {$x3 + 0.625}] [expr {$y3 + 2.235}]
 rect metal1 [expr {$x3 - 0.23}] [expr {$y3 + 2.005}] [expr {$x3 + 0.23}] $north
-rect metal1 [expr {$x1 - 0.25}] [expr {$north - 0.5}] [expr {$x3 + 0.25}] $north
 
 # Ports, in the schematic's order
-pin onb5 metal1 [expr {$x1 - 0.25}] [expr {$north - 0.5}] [expr {$x3 + 0.25}] $north 1
+pin onb5 metal1 [expr {$x1 - 0.25}] [expr {$north - 0.5}] [expr {$x2 + 0.25}] $north 1
 pin iramp metal2 [expr {$x1 - 2.55}] [expr {$north - 0.5}] [expr {$x1 - 2.05}] $north 2
 pin gate metal4 [expr {$east - 1.0}] 63.1 $east 64.3 3
 pin vsw metal3 [expr {$east - 1.0}] 64.35 $east 66.35 4
 pin VDD5 metal2 [expr {$x1 + 1.065}] [expr {$north - 0.5}] [expr {$x1 + 1.565}] $north 5
 pin VSS metal3 0 0 94.98 2.0 6
+pin dis5 metal1 [expr {$x3 - 0.23}] [expr {$north - 0.5}] [expr {$x3 + 0.23}] $north 7
 
 select top cell
 gds write build/layout/ramp_driver.gds

@@ -120,3 +120,18 @@ proc extract::rise_error_pct {model transistors} {
     }
     expr {abs($model - $transistors) / $transistors * 100.0}
 }
+
+# worst rise-time agreement over several rates, from model and transistor pairs
+proc extract::worst_rise_error_pct {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
+        error "rise times must come in model and transistor pairs: $pairs"
+    }
+    set worst 0.0
+    foreach {model transistors} $pairs {
+        if {![number $model] || ![number $transistors]} {
+            error "rise times must be numbers: model $model, transistors $transistors"
+        }
+        set worst [expr {max($worst, [rise_error_pct $model $transistors])}]
+    }
+    return $worst
+}

@@ -100,23 +100,39 @@ proc simulate {name body control names {osdi ""}} {
 
 set load 10e-3
 
-# ramp current and reference pin
+# ramp current at each rate, and the reference pin
+# Each rate bit reaches bias_mirror as a VDD5 level, slew0 with its complement.
+set rates {00 01 10 11}
 set body "
 vdd5 VDD5 0 $vdd5
 vcore VCORE 0 $vdd
 biref IREF 0 i=1u*min(1, max(v(IREF), 0)/0.3)
-xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 bias_mirror
+vslew0 slew0_5 0 0
+vslew0b slew0b_5 0 $vdd5
+vslew1 slew1_5 0 0
+xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 slew0_5 slew0b_5 slew1_5 bias_mirror
 vramp iramp 0 [expr {$vdd5 / 2.0}]
 vtail itail 0 [expr {$vdd5 / 2.0}]
 vbias ibias 0 [expr {$vdd5 / 2.0}]
 "
-set control {
-tran 100n 20u
-meas tran iramp_a avg i(vramp) from=15u to=20u
-meas tran iref_pin_v avg v(IREF) from=15u to=20u
+set control ""
+set names {iref_pin_v}
+foreach rate $rates {
+    lassign [split $rate ""] slew1 slew0
+    append control "alter vslew0 dc = [expr {$slew0 * $vdd5}]\n"
+    append control "alter vslew0b dc = [expr {(1 - $slew0) * $vdd5}]\n"
+    append control "alter vslew1 dc = [expr {$slew1 * $vdd5}]\n"
+    append control "tran 100n 20u\n"
+    append control "meas tran iramp_${rate}_a avg i(vramp) from=15u to=20u\n"
+    if {$rate eq "00"} {
+        append control "meas tran iref_pin_v avg v(IREF) from=15u to=20u\n"
+    }
+    lappend names iramp_${rate}_a
 }
-set mirror [simulate mirror $body $control {iramp_a iref_pin_v}]
-set iramp [expr {abs([dict get $mirror iramp_a])}]
+set mirror [simulate mirror $body $control $names]
+foreach rate $rates {
+    set iramp($rate) [expr {abs([dict get $mirror iramp_${rate}_a])}]
+}
 set v_ref [expr {$vdd5 - [dict get $mirror iref_pin_v]}]
 
 # header in saturation at three source voltages
@@ -142,13 +158,39 @@ foreach fraction $fractions {
     lappend points [expr {$fraction * $vdd}] [dict get $saturation vg_$index]
 }
 
-# transistor rise, the rise bench run to 100 us so that a slow ramp still ends
+# the rise bench at one rate
 set rise_body [bench_body [file join $root benches rise.sp]]
-if {![regsub -line {^\.tran (\S+) \S+$} $rise_body {.tran \1 100u} rise_body]} {
-    puts stderr "model: the rise bench has no .tran line"
+if {![regexp -line {^\.tran \S+ ([0-9.]+)u$} $rise_body -> rise_stop_us]} {
+    puts stderr "model: the rise bench has no .tran line in us"
     exit 1
 }
-set transistors [simulate rise_transistors $rise_body "" {rise_us}]
+
+# The rise bench's stop time is sized for the default 3 uA, so a slower rate
+# runs longer in proportion to its measured ramp current. A ramp current that
+# has collapsed is still cut off at 200 us.
+proc rate_body {body rate} {
+    global iramp rise_stop_us
+    set stop [expr {min(200.0, $rise_stop_us * max(1.0, 3e-6 / $iramp($rate)))}]
+    regsub -line {^\.tran (\S+) \S+$} $body ".tran \\1 [format %.0f $stop]u" body
+
+    # rate bits at the corner's vdd, qod high
+    set level(0) 0
+    set level(1) "{vdd}"
+    lassign [split $rate ""] slew1 slew0
+    set sources "vslew0 slew0_in 0 $level($slew0)\n"
+    append sources "vslew1 slew1_in 0 $level($slew1)\n"
+    append sources "vqod qod_in vcore_src 0"
+    if {![regsub -line {^\.include \S*/default_modes\.inc$} $body $sources body]} {
+        puts stderr "model: the rise bench does not include default_modes.inc"
+        exit 1
+    }
+    return $body
+}
+
+# transistor rise at each rate
+foreach rate $rates {
+    set transistors($rate) [dict get [simulate rise_transistors_$rate [rate_body $rise_body $rate] "" {rise_us}] rise_us]
+}
 
 # header on resistance at full gate drive, 10 mA from the source
 set body "
@@ -199,7 +241,7 @@ vrail VSW 0 $vs_mid
 vdd5 VDD5 0 $vdd5
 vonb onb5 0 0
 iramp VDD5 iramp 3u
-xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs onb5 power_stage
 "
 set control {
 ac lin 1 100k 100k
@@ -225,11 +267,11 @@ vdd5 VDD5 0 $vdd5
 vsense vcore_src VCORE 0
 vcore vcore_src 0 $vdd
 biref IREF 0 i=1u*min(1, max(v(IREF), 0)/0.3)
-xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 bias_mirror
+xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 0 VDD5 0 bias_mirror
 vtail itail 0 [expr {$vdd5 / 2.0}]
 vbias ibias 0 [expr {$vdd5 / 2.0}]
 vonb onb5 0 pwl(0 $vdd5 1u $vdd5 1.001u 0 60u 0 60.001u $vdd5)
-xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs onb5 power_stage
 vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
@@ -249,35 +291,53 @@ set thresholds [simulate pg [bench_body [file join $root benches pg.sp]] "" {ris
 set pg_rise [expr {[dict get $thresholds rise_pct] / 100.0}]
 set pg_hyst [expr {[dict get $thresholds hyst_mv] / 1000.0}]
 
+# trip current, the oc_trip bench as it stands
+set trip_ma [dict get [simulate oc_trip [bench_body [file join $root benches oc_trip.sp]] "" {trip_ma}] trip_ma]
+
 # the model card
 set card ".model tetrail_model tetrail_va
-+ v_ref=$v_ref ramp_ratio=[expr {$iramp / 1e-6}]
++ v_ref=$v_ref
++ ramp_ratio_00=[expr {$iramp(00) / 1e-6}] ramp_ratio_01=[expr {$iramp(01) / 1e-6}]
++ ramp_ratio_10=[expr {$iramp(10) / 1e-6}] ramp_ratio_11=[expr {$iramp(11) / 1e-6}]
 + c_ramp=$c_ramp c_gs=$c_gs c_gd=$c_gd tau_off=$tau_off
 + beta=[dict get $fit beta] vth0=[dict get $fit vth0] gamma=[dict get $fit gamma] phi=$phi
 + r_metal=$r_metal
++ i_trip=[expr {$trip_ma / 1000.0}]
 + pg_rise=$pg_rise pg_hyst=$pg_hyst
 "
 extract::write_text [file join $dir tetrail_model.spice] $card
 
-# model rise, the same bench with the model in the macro's place
+# model rise at each rate, the same bench with the model in the macro's place
 set model_body [regsub -all -line {^\.include .*/spice/(power_stage|tetrail)\.spice$} $rise_body {}]
-# The model has no oc pin yet, so the bench's oc node is held at VSS.
-if {![regsub -line {^xdut (.*) oc tetrail$} $model_body "ndut \\1 tetrail_model\nvoc_model oc 0 0" model_body]} {
+if {![regsub -line {^xdut (.*) tetrail$} $model_body {ndut \1 tetrail_model} model_body]} {
     puts stderr "model: the rise bench has no xdut line to replace"
     exit 1
 }
 append model_body $card
-set model [simulate rise_model $model_body "" {rise_us} $osdi]
+foreach rate $rates {
+    set model($rate) [dict get [simulate rise_model_$rate [rate_body $model_body $rate] "" {rise_us} $osdi] rise_us]
+}
 
 # figures
-set rise_transistors [dict get $transistors rise_us]
-set rise_model [dict get $model rise_us]
-puts [format "iramp_ua = %.4f" [expr {$iramp * 1e6}]]
+set pairs {}
+foreach rate $rates {
+    lappend pairs $model($rate) $transistors($rate)
+}
+puts [format "iramp_ua = %.4f" [expr {$iramp(00) * 1e6}]]
+foreach rate $rates {
+    puts [format "iramp_%s_ua = %.4f" $rate [expr {$iramp($rate) * 1e6}]]
+}
+puts [format "trip_ma = %.3f" $trip_ma]
 puts [format "c_gate_pf = %.3f" [expr {($c_ramp + $c_gs + $c_gd) * 1e12}]]
 puts [format "ron_ohm = %.4f" $ron]
 puts [format "r_metal_ohm = %.4f" $r_metal]
 puts [format "vth0_v = %.4f" [dict get $fit vth0]]
 puts [format "tau_off_ns = %.3f" [expr {$tau_off * 1e9}]]
-puts [format "rise_transistors_us = %.4f" $rise_transistors]
-puts [format "rise_model_us = %.4f" $rise_model]
-puts [format "rise_error_pct = %.3f" [extract::rise_error_pct $rise_model $rise_transistors]]
+foreach rate $rates {
+    puts [format "rise_transistors_%s_us = %.4f" $rate $transistors($rate)]
+    puts [format "rise_model_%s_us = %.4f" $rate $model($rate)]
+    puts [format "rise_error_%s_pct = %.3f" $rate [extract::rise_error_pct $model($rate) $transistors($rate)]]
+}
+puts [format "rise_transistors_us = %.4f" $transistors(00)]
+puts [format "rise_model_us = %.4f" $model(00)]
+puts [format "rise_error_pct = %.3f" [extract::worst_rise_error_pct $pairs]]

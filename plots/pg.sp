@@ -8,7 +8,7 @@ Vdd5 VDD5 0 {vdd5}
 Iref IREF 0 1u
 
 * the ramp and trip legs are parked at VDD5, and the bias is on
-Xbias IREF VDD5 VCORE 0 VDD5 itail ibias bias_ok VDD5 VDD5 VDD5 0 bias_mirror
+Xbias IREF VDD5 VCORE 0 VDD5 itail ibias bias_ok VDD5 VDD5 VDD5 0 VDD5 VDD5 VDD5 bias_mirror
 * core_low is held off
 Xdut vsw VCORE itail ibias bias_ok VDD5 0 pg 0 VDD5 pg_comparator
 Xload pg 0 0 VCORE VCORE pg_buf sky130_fd_sc_hd__buf_1

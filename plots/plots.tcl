@@ -108,7 +108,7 @@ proc corner_lines {pattern using dash {titles {}}} {
 proc transistor_plots {} {
     global corners out pictures stage_cells
 
-    set command [list signoff sim plots/plots.toml plot_rise plot_pg iq \
+    set command [list signoff sim plots/plots.toml plot_rise plot_rates plot_pg iq \
         --corner [join $corners ,] --samples 0 -j 3 --out $out]
     puts "running: $command"
     if {[catch {exec {*}$command 2>@1} output]} {
@@ -152,6 +152,28 @@ proc transistor_plots {} {
         "set xrange \[0:30\]" \
         "set yrange \[0:6\]" \
         "set key top left" \
+        "plot [join $lines {, }]"] \n]
+
+    # turn-on at each ramp rate, typical corner
+    set rates {00 3 01 6 10 2 11 1.6}
+    set lines {}
+    foreach {rate current} $rates colour {#000000 #0072b2 #d55e00 #009e73} {
+        set rows {}
+        foreach row [read_rows [file join $out spec plot_rates tt rate_$rate.txt] 2 {time v(VSW)}] {
+            lassign $row time vsw
+            lappend rows [list [expr {$time * 1e6}] $vsw]
+        }
+        write_rows [file join $out rate_$rate.dat] $rows
+        set title [format "slew %s, %s uA, rise %.1f us" $rate $current [figure plot_rates tt rise_${rate}_us]]
+        lappend lines "\"$out/rate_$rate.dat\" using 1:2 with lines lw 1.5 lc rgb \"$colour\" title \"$title\""
+    }
+    gnuplot rates [join [list \
+        "set title \"Turn-on at each ramp rate into 1 nF and 10 mA, on rising at 1 us\\n$stage, signoff sim plot_rates, tt\"" \
+        "set xlabel \"time (us)\"" \
+        "set ylabel \"VSW (V)\"" \
+        "set xrange \[0:45\]" \
+        "set yrange \[0:2\]" \
+        "set key bottom right" \
         "plot [join $lines {, }]"] \n]
 
     # power-good transfer

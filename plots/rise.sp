@@ -1,6 +1,7 @@
 * plot_rise: turn-on waveform of the switched rail and the header gate
 .param vdd=1.8 vdd5=5 iref=1u
 .include ../benches/rig.inc
+.include ../benches/default_modes.inc
 viref_en iref_en 0 1
 vdd5 VDD5 0 {vdd5}
 

@@ -1,7 +1,7 @@
 * power_stage: ramp driver and header array with their rail straps
 
-.subckt power_stage onb5 iramp gate VCORE VSW VDD5 VSS vd vs
-xdriver onb5 iramp gate vsw_int VDD5 VSS ramp_driver
+.subckt power_stage onb5 iramp gate VCORE VSW VDD5 VSS vd vs dis5
+xdriver onb5 iramp gate vsw_int VDD5 VSS dis5 ramp_driver
 xheader gate vd vs VSS switch_array
 
 * Rail straps of layout/switch_array.tcl, whose extraction carries capacitance

@@ -1,9 +1,11 @@
 * tetrail: the analog macro
 
-.subckt tetrail on pg IREF VDD5 VCORE VSW VSS oc
-xshift on VCORE VDD5 VSS on5 onb5 core_low level_shifter
-xbias IREF VDD5 VCORE VSS iramp itail ibias bias_ok isense itrip on5 onb5 bias_mirror
-xstage onb5_drv iramp gate vcore_stage vsw_stage VDD5 VSS vd vs power_stage
+.subckt tetrail on pg IREF VDD5 VCORE VSW VSS oc slew0 slew1 qod
+xshift on VCORE VDD5 VSS on5 onb5 core_low slew0 slew1 qod slew0_5 slew0b_5 slew1_5 dis5
++ level_shifter
+xbias IREF VDD5 VCORE VSS iramp itail ibias bias_ok isense itrip on5 onb5 slew0_5 slew0b_5 slew1_5
++ bias_mirror
+xstage onb5_drv iramp gate vcore_stage vsw_stage VDD5 VSS vd vs dis5 power_stage
 
 * The trip senses the array at its drain and source straps (vd, vs), so the
 * rail metal stays out of the comparison. It sits outside power_stage, which is
@@ -29,6 +31,13 @@ cw_isense isense VSS 20f
 cw_itrip itrip VSS 20f
 cw_onb5_drv onb5_drv VSS 20f
 cw_oc oc VSS 20f
+cw_slew0_5 slew0_5 VSS 20f
+cw_slew0b_5 slew0b_5 VSS 20f
+cw_slew1_5 slew1_5 VSS 20f
+cw_dis5 dis5 VSS 30f
 cw_on on VSS 10f
 cw_pg pg VSS 10f
+cw_slew0 slew0 VSS 10f
+cw_slew1 slew1 VSS 10f
+cw_qod qod VSS 10f
 .ends tetrail

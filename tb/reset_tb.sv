@@ -7,13 +7,16 @@ module reset_tb;
   localparam real PERIOD = 1000.0;
   localparam int SYNC_EDGES = 3;
   localparam int PG_DELAY = 8;
-  localparam int RAMP_LEAST_CYCLES = 32;
+  localparam int RAMP_LEAST_CYCLES = 20;  // at slew 01
+  localparam int RAMP_CYCLES_SLOW = 128;  // RAMP timeout at slew 1x
   localparam int ON_CYCLES = 60;  // from enable to ON, with the least ramp time
   localparam int RUN_CYCLES = 10000;
 
   // Left unknown at time zero
-  logic clk, rst_n, enable, pg, oc;
-  logic on, iso_n, fault, fault_oc;
+  logic clk, rst_n, enable, pg, oc, qod;
+  logic [1:0] slew;
+  logic on, iso_n, fault, fault_oc, qod_q;
+  logic [1:0] slew_q;
 
   sequencer dut (
       .clk,
@@ -21,10 +24,14 @@ module reset_tb;
       .enable,
       .pg,
       .oc,
+      .slew,
+      .qod,
       .on,
       .iso_n,
       .fault,
-      .fault_oc
+      .fault_oc,
+      .slew_q,
+      .qod_q
   );
 
   // Clock, started by the first case
@@ -61,7 +68,7 @@ module reset_tb;
 
   // Sampling
   // Icarus returns 1 from $isunknown on a concatenation even when every bit is known, so each
-  // output is passed in on its own.
+  // output bit is passed in on its own.
   string case_name = "power_up";
   string first_unknown;
   int case_samples;
@@ -84,6 +91,9 @@ module reset_tb;
     check_output("iso_n", iso_n, after);
     check_output("fault", fault, after);
     check_output("fault_oc", fault_oc, after);
+    check_output("slew_q[1]", slew_q[1], after);
+    check_output("slew_q[0]", slew_q[0], after);
+    check_output("qod_q", qod_q, after);
   endtask
 
   always @(clk)
@@ -141,10 +151,14 @@ module reset_tb;
     setup_failed({what, " not reached"});
   endtask
 
+  // The cases after power-up run at slew 01 with qod low, so a reset in an on period has
+  // settings other than its own to clear.
   task automatic restart();
     @(negedge clk);
     rst_n = 1'b0;
     enable = 1'b0;
+    slew = 2'b01;
+    qod = 1'b0;
     pg_blocked = 1'b0;
     overload = 1'b0;
     oc = 1'b0;
@@ -208,6 +222,8 @@ module reset_tb;
           enable = levels[enable_level];
           pg = levels[pg_level];
           oc = levels[oc_level];
+          slew = {levels[(oc_level + 1) % 4], levels[(oc_level + 2) % 4]};
+          qod = levels[(pg_level + 3) % 4];
           repeat (2) @(posedge clk);
         end
     end_case();
@@ -223,6 +239,8 @@ module reset_tb;
         enable = levels[2];
         pg = levels[1];
         oc = levels[0];
+        slew = 2'(levels + phase);
+        qod = levels[0] ^ phase[0];
         repeat (2) @(posedge clk);
         #(phases[phase]) rst_n = 1'b1;
         repeat (30) @(posedge clk);
@@ -238,10 +256,15 @@ module reset_tb;
     wait_outputs(4'b1100, ON_CYCLES, "ON");
     enable = 1'b0;
     wait_outputs(4'b0000, 10, "OFF after DRAIN");
+    // a timeout at a slow rate, with the discharge select changed
     pg_blocked = 1'b1;
+    slew = 2'b11;
+    qod = 1'b1;
     enable = 1'b1;
-    wait_outputs(4'b0010, 80, "FAULT");
+    wait_outputs(4'b0010, SYNC_EDGES + RAMP_CYCLES_SLOW + 10, "FAULT");
     enable = 1'b0;
+    slew = 2'b01;
+    qod = 1'b0;
     wait_outputs(4'b0000, 10, "OFF after FAULT");
 
     // trip, then a new period with the trip still latched

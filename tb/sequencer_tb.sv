@@ -8,6 +8,7 @@ module sequencer_tb;
   localparam int SYNC_EDGES = 3;
   localparam int OFF_CYCLES = 4;
   localparam int OC_BLANK_CYCLES = 4;
+  // least RAMP time and RAMP timeout at the default rate, slew 00
   localparam int RAMP_LEAST_CYCLES = 32;
   localparam int RAMP_CYCLES = 64;
   localparam int SETTLE_CYCLES = 16;
@@ -34,7 +35,11 @@ module sequencer_tb;
   logic enable = 1'b0;
   logic pg = 1'b0;
   logic oc = 1'b0;
+  logic [1:0] slew = 2'b00;
+  logic qod = 1'b1;
   logic on, iso_n, fault, fault_oc;
+  logic [1:0] slew_q;
+  logic qod_q;
 
   sequencer dut (
       .clk,
@@ -42,11 +47,35 @@ module sequencer_tb;
       .enable,
       .pg,
       .oc,
+      .slew,
+      .qod,
       .on,
       .iso_n,
       .fault,
-      .fault_oc
+      .fault_oc,
+      .slew_q,
+      .qod_q
   );
+
+  // Ramp rates
+  // Least RAMP time and RAMP timeout at 3, 6, 2 and 1.6 uA, for slew 00 to 11
+  function automatic int least_cycles(input logic [1:0] rate);
+    case (rate)
+      2'b00: return 32;
+      2'b01: return 20;
+      2'b10: return 48;
+      default: return 60;
+    endcase
+  endfunction
+
+  function automatic int timeout_cycles(input logic [1:0] rate);
+    case (rate)
+      2'b00: return 64;
+      2'b01: return 64;
+      2'b10: return 128;
+      default: return 128;
+    endcase
+  endfunction
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -104,6 +133,7 @@ module sequencer_tb;
   // Output events
   int on_rise, on_fall, iso_rise, iso_fall, fault_rise, fault_fall, pg_rise, pg_fall;
   int fault_oc_rise, fault_oc_fall, oc_rise, oc_fall;
+  int setting_change;
 
   task automatic clear_events();
     on_rise = -1;
@@ -118,6 +148,7 @@ module sequencer_tb;
     fault_oc_fall = -1;
     oc_rise = -1;
     oc_fall = -1;
+    setting_change = -1;
   endtask
 
   always @(posedge on) if (on_rise < 0) on_rise = edges();
@@ -132,6 +163,7 @@ module sequencer_tb;
   always @(negedge fault_oc) if (fault_oc_fall < 0) fault_oc_fall = edges();
   always @(posedge oc) if (oc_rise < 0) oc_rise = edges();
   always @(negedge oc) if (oc_fall < 0) oc_fall = edges();
+  always @(slew_q or qod_q) if (setting_change < 0) setting_change = edges();
 
   // Case bookkeeping
   string case_name = "start";
@@ -179,12 +211,18 @@ module sequencer_tb;
   // pg three edges back, and a rise of fault_oc against oc in the same way. On the exits to
   // FAULT the table drops on and iso_n at the same edge, so those exits and reset are exempt
   // from the isolation order check. Icarus returns 1 from $isunknown on a concatenation even
-  // when every bit is known, so each output is tested alone.
+  // when every bit is known, so each output is tested alone. slew_q and qod_q may change
+  // only in reset or on the rise of on, which marks the exit from OFF to RAMP, and then
+  // take slew and qod from three edges back.
   logic [2:0] pg_history = '0;
   logic [2:0] oc_history = '0;
+  logic [5:0] slew_history = '0;  // slew at the last three edges, the oldest on top
+  logic [2:0] qod_history = '1;
   logic on_before = 1'b0;
   logic iso_before = 1'b0;
   logic fault_oc_before = 1'b0;
+  logic [1:0] slew_q_before = 2'b00;
+  logic qod_q_before = 1'b1;
   bit reset_between;
   bit outputs_known;
 
@@ -209,13 +247,28 @@ module sequencer_tb;
           && !reset_between)
         invariant("on fell in the same cycle as iso_n");
       if (rst_n === 1'b0 && outputs() !== OUT_OFF) invariant("outputs not off in reset");
+      if ($isunknown(slew_q) || $isunknown(qod_q)) invariant("slew_q or qod_q unknown");
+      if (rst_n === 1'b0 && (slew_q !== 2'b00 || qod_q !== 1'b1))
+        invariant("slew_q or qod_q not at its reset value in reset");
+      if (rst_n === 1'b1 && !reset_between) begin
+        if (on === 1'b1 && on_before !== 1'b1) begin
+          if (slew_q !== slew_history[5:4] || qod_q !== qod_history[2])
+            invariant($sformatf("slew_q %b qod_q %b on the rise of on, want %b %b", slew_q,
+                                qod_q, slew_history[5:4], qod_history[2]));
+        end else if (slew_q !== slew_q_before || qod_q !== qod_q_before)
+          invariant("slew_q or qod_q changed without on rising");
+      end
     end
 
     pg_history = {pg_history[1:0], pg};
     oc_history = {oc_history[1:0], oc};
+    slew_history = {slew_history[3:0], slew};
+    qod_history = {qod_history[1:0], qod};
     on_before = on;
     iso_before = iso_n;
     fault_oc_before = fault_oc;
+    slew_q_before = slew_q;
+    qod_q_before = qod_q;
     reset_between = 1'b0;
   end
 
@@ -224,6 +277,8 @@ module sequencer_tb;
     @(negedge clk);
     rst_n = 1'b0;
     enable = 1'b0;
+    slew = 2'b00;
+    qod = 1'b1;
     rail_stuck = 1'b0;
     rail_pulled = 1'b0;
     rail_held = 1'b0;
@@ -266,6 +321,26 @@ module sequencer_tb;
   function automatic void expect_outputs(input logic [3:0] want, input string what);
     if (outputs() !== want) fail($sformatf("outputs %b %s, want %b", outputs(), what, want));
   endfunction
+
+  function automatic void expect_setting(input logic [1:0] want_slew, input logic want_qod,
+                                         input string what);
+    if (slew_q !== want_slew || qod_q !== want_qod)
+      fail($sformatf("slew_q %b qod_q %b %s, want %b %b", slew_q, qod_q, what, want_slew,
+                     want_qod));
+  endfunction
+
+  // Checks slew_q and qod_q after each of the next cycles.
+  task automatic hold_setting(input logic [1:0] want_slew, input logic want_qod,
+                              input int cycles, input string what);
+    repeat (cycles) begin
+      @(negedge clk);
+      if (slew_q !== want_slew || qod_q !== want_qod) begin
+        fail($sformatf("slew_q %b qod_q %b after edge %0d %s, want %b %b", slew_q, qod_q,
+                       edges(), what, want_slew, want_qod));
+        return;
+      end
+    end
+  endtask
 
   task automatic wait_outputs(input logic [3:0] want, input int limit, output bit reached);
     reached = 1'b0;
@@ -319,21 +394,21 @@ module sequencer_tb;
       fail($sformatf("%s %.1f ns after enable, want 2 to 3 cycles", what, latency));
   endfunction
 
-  // Turns the switch on from OFF and waits for isolation to be released.
+  // Turns the switch on from OFF at the rate set on slew and waits for isolation to be released.
   task automatic power_on(output int at);
     bit reached;
     drive_enable(1'b1, 300.0, at);
-    wait_outputs(OUT_ON, SYNC_EDGES + RAMP_LEAST_CYCLES + SETTLE_CYCLES + 10, reached);
+    wait_outputs(OUT_ON, SYNC_EDGES + least_cycles(slew) + SETTLE_CYCLES + 10, reached);
     if (!reached) fail("ON not reached");
   endtask
 
-  // Runs into the ramp timeout with enable held high.
+  // Runs into the ramp timeout at the rate set on slew with enable held high.
   task automatic reach_fault();
     bit reached;
     int at;
     rail_stuck = 1'b1;
     drive_enable(1'b1, 300.0, at);
-    wait_outputs(OUT_FAULT, SYNC_EDGES + RAMP_CYCLES + 10, reached);
+    wait_outputs(OUT_FAULT, SYNC_EDGES + timeout_cycles(slew) + 10, reached);
     if (!reached) fail("FAULT not reached");
   endtask
 
@@ -770,6 +845,297 @@ module sequencer_tb;
     end_case();
   endtask
 
+  // Ramp rate and discharge select
+  // pg arrives at several points before the least time of each rate, and SETTLE is entered
+  // at the later of that least time and the synchroniser delay after pg.
+  task automatic case_rate_least_time();
+    int cycles[4];
+    int at;
+    int least;
+    int settle;
+    begin_case("rate_least_time");
+    for (int rate = 0; rate < 4; rate++) begin
+      least = least_cycles(2'(rate));
+      cycles = '{8, least - 4, least - 3, least - 2};
+      foreach (cycles[index]) begin
+        where = "";
+        restart();
+        where = $sformatf("slew %b, pg %0d cycles into RAMP", 2'(rate), cycles[index]);
+        slew = 2'(rate);
+        rise_slope = PG_RISE / ((cycles[index] + 0.5) * PERIOD);
+        drive_enable(1'b1, 300.0, at);
+        hold_through(OUT_OFF, at + SYNC_EDGES - 1);
+        settle = least;
+        if (cycles[index] + SYNC_EDGES > settle) settle = cycles[index] + SYNC_EDGES;
+        hold_through(OUT_RAMP, at + SYNC_EDGES + settle + SETTLE_CYCLES - 1);
+        hold_outputs(OUT_ON, 5);
+        check_edge("on rise", on_rise, at, SYNC_EDGES);
+        check_edge("pg rise", pg_rise, on_rise, cycles[index]);
+        check_edge("iso_n rise", iso_rise, on_rise, settle + SETTLE_CYCLES);
+        check_none("fault", fault_rise);
+        expect_setting(2'(rate), 1'b1, "in ON");
+      end
+    end
+    end_case();
+  endtask
+
+  // The rail never comes up, and RAMP times out at each rate's timeout.
+  task automatic case_rate_timeout();
+    int at;
+    int timeout;
+    begin_case("rate_timeout");
+    for (int rate = 0; rate < 4; rate++) begin
+      where = "";
+      restart();
+      where = $sformatf("slew %b", 2'(rate));
+      timeout = timeout_cycles(2'(rate));
+      slew = 2'(rate);
+      rail_stuck = 1'b1;
+      drive_enable(1'b1, 300.0, at);
+      hold_through(OUT_OFF, at + SYNC_EDGES - 1);
+      hold_through(OUT_RAMP, at + SYNC_EDGES + timeout - 1);
+      hold_outputs(OUT_FAULT, 10);
+      check_edge("on rise", on_rise, at, SYNC_EDGES);
+      check_edge("fault", fault_rise, on_rise, timeout);
+      check_edge("on fall", on_fall, on_rise, timeout);
+      check_none("iso_n rise", iso_rise);
+      expect_setting(2'(rate), 1'b1, "in FAULT");
+    end
+    end_case();
+  endtask
+
+  // At each rate pg arrives in the last cycle that the timeout still lets it through, and
+  // then one cycle too late, where the timeout wins.
+  task automatic case_rate_pg_at_timeout();
+    int at;
+    int timeout;
+    bit reached;
+    begin_case("rate_pg_at_timeout");
+    for (int rate = 0; rate < 4; rate++) begin
+      timeout = timeout_cycles(2'(rate));
+
+      where = "";
+      restart();
+      where = $sformatf("slew %b, pg in the last cycle", 2'(rate));
+      slew = 2'(rate);
+      rise_slope = PG_RISE / ((timeout - 2.5) * PERIOD);
+      drive_enable(1'b1, 300.0, at);
+      wait_outputs(OUT_ON, SYNC_EDGES + timeout + SETTLE_CYCLES + 10, reached);
+      if (!reached) fail(fault === 1'b1 ? "ended in FAULT" : "ON not reached");
+      check_edge("pg rise", pg_rise, on_rise, timeout - 3);
+      check_edge("iso_n rise", iso_rise, pg_rise, SYNC_EDGES + SETTLE_CYCLES);
+      check_none("fault", fault_rise);
+
+      where = "";
+      restart();
+      where = $sformatf("slew %b, pg one cycle late", 2'(rate));
+      slew = 2'(rate);
+      rise_slope = PG_RISE / ((timeout - 1.5) * PERIOD);
+      drive_enable(1'b1, 300.0, at);
+      wait_outputs(OUT_FAULT, SYNC_EDGES + timeout + 10, reached);
+      if (!reached) fail("FAULT not reached");
+      hold_outputs(OUT_FAULT, 10);
+      check_edge("pg rise", pg_rise, on_rise, timeout - 2);
+      check_edge("fault", fault_rise, on_rise, timeout);
+      check_edge("on fall", on_fall, on_rise, timeout);
+      check_none("iso_n rise", iso_rise);
+    end
+    end_case();
+  endtask
+
+  // At the two slow rates pg arrives after the fast rates' timeout and well before the slow
+  // rates' own, which must not fault.
+  task automatic case_slow_rate_late_pg();
+    logic [1:0] rates[2] = '{2'b10, 2'b11};
+    int cycles[3] = '{66, 90, 110};
+    int at;
+    bit reached;
+    begin_case("slow_rate_late_pg");
+    foreach (rates[rate])
+      foreach (cycles[index]) begin
+        where = "";
+        restart();
+        where = $sformatf("slew %b, pg %0d cycles into RAMP", rates[rate], cycles[index]);
+        slew = rates[rate];
+        rise_slope = PG_RISE / ((cycles[index] + 0.5) * PERIOD);
+        drive_enable(1'b1, 300.0, at);
+        wait_outputs(OUT_ON, SYNC_EDGES + cycles[index] + SYNC_EDGES + SETTLE_CYCLES + 10,
+                     reached);
+        if (!reached) fail(fault === 1'b1 ? "ended in FAULT" : "ON not reached");
+        check_edge("pg rise", pg_rise, on_rise, cycles[index]);
+        check_edge("iso_n rise", iso_rise, pg_rise, SYNC_EDGES + SETTLE_CYCLES);
+        check_none("fault", fault_rise);
+      end
+    end_case();
+  endtask
+
+  // slew and qod are taken only on the exit from OFF. Changes in ON and in FAULT leave
+  // slew_q and qod_q alone through those states and the OFF that follows, and the next
+  // enable takes the new values.
+  task automatic case_setting_held();
+    int at;
+    bit reached;
+    begin_case("setting_held");
+    restart();
+    @(posedge clk);
+    #150;
+    slew = 2'b10;
+    qod = 1'b0;
+    hold_setting(2'b00, 1'b1, 10, "in OFF before enable");
+    clear_events();
+    power_on(at);
+    check_edge("slew_q or qod_q change", setting_change, at, SYNC_EDGES);
+    check_edge("iso_n rise", iso_rise, on_rise, least_cycles(2'b10) + SETTLE_CYCLES);
+    expect_setting(2'b10, 1'b0, "in ON");
+
+    where = "changed in ON";
+    @(posedge clk);
+    #370;
+    slew = 2'b01;
+    qod = 1'b1;
+    hold_setting(2'b10, 1'b0, 20, "in ON");
+    expect_outputs(OUT_ON, "after the change");
+
+    where = "changed in FAULT";
+    @(posedge clk);
+    #570 rail_pulled = 1'b1;
+    wait_outputs(OUT_FAULT, SYNC_EDGES + 5, reached);
+    if (!reached) fail("FAULT not reached on the pg loss");
+    expect_setting(2'b10, 1'b0, "on entering FAULT");
+    @(posedge clk);
+    #620;
+    slew = 2'b11;
+    qod = 1'b0;
+    hold_setting(2'b10, 1'b0, 8, "in FAULT");
+    @(posedge clk);
+    #220 qod = 1'b1;
+    hold_setting(2'b10, 1'b0, 8, "in FAULT");
+    expect_outputs(OUT_FAULT, "after the changes");
+
+    where = "OFF after FAULT";
+    rail_pulled = 1'b0;
+    drive_enable(1'b0, 480.0, at);
+    wait_outputs(OUT_OFF, SYNC_EDGES + 2, reached);
+    if (!reached) fail("OFF not reached");
+    hold_setting(2'b10, 1'b0, 10, "in OFF");
+
+    where = "next enable";
+    clear_events();
+    power_on(at);
+    check_edge("slew_q or qod_q change", setting_change, at, SYNC_EDGES);
+    check_edge("on rise", on_rise, at, SYNC_EDGES);
+    check_edge("iso_n rise", iso_rise, on_rise, least_cycles(2'b11) + SETTLE_CYCLES);
+    check_none("fault", fault_rise);
+    expect_setting(2'b11, 1'b1, "in ON");
+
+    where = "OFF after DRAIN";
+    @(posedge clk);
+    #90;
+    slew = 2'b00;
+    qod = 1'b0;
+    drive_enable(1'b0, 310.0, at);
+    wait_outputs(OUT_OFF, SYNC_EDGES + 3, reached);
+    if (!reached) fail("OFF not reached");
+    hold_setting(2'b11, 1'b1, 10, "in OFF");
+    end_case();
+  endtask
+
+  // slew and qod pass two flops like enable, so a change made together with the enable
+  // request is taken, and one made a cycle later waits for the next on period.
+  task automatic case_setting_with_enable();
+    int at;
+    begin_case("setting_with_enable");
+    restart();
+    where = "changed with enable";
+    @(posedge clk);
+    #300;
+    enable = 1'b1;
+    slew = 2'b01;
+    qod = 1'b0;
+    at = edges();
+    hold_through(OUT_OFF, at + SYNC_EDGES - 1);
+    hold_outputs(OUT_RAMP, 2);
+    check_edge("on rise", on_rise, at, SYNC_EDGES);
+    expect_setting(2'b01, 1'b0, "in RAMP");
+
+    restart();
+    where = "changed a cycle after enable";
+    drive_enable(1'b1, 300.0, at);
+    @(posedge clk);
+    #300;
+    slew = 2'b11;
+    qod = 1'b0;
+    hold_through(OUT_OFF, at + SYNC_EDGES - 1);
+    hold_outputs(OUT_RAMP, 2);
+    check_edge("on rise", on_rise, at, SYNC_EDGES);
+    expect_setting(2'b00, 1'b1, "in RAMP");
+    end_case();
+  endtask
+
+  // A change of slew in RAMP does not move the least time of that RAMP.
+  task automatic case_setting_in_ramp();
+    int at;
+    bit reached;
+    begin_case("setting_in_ramp");
+    restart();
+    slew = 2'b11;
+    qod = 1'b0;
+    drive_enable(1'b1, 300.0, at);
+    wait_edge(at + SYNC_EDGES + 2);
+    #410;
+    slew = 2'b01;
+    qod = 1'b1;
+    wait_outputs(OUT_ON, least_cycles(2'b11) + SETTLE_CYCLES + 10, reached);
+    if (!reached) fail(fault === 1'b1 ? "ended in FAULT" : "ON not reached");
+    check_edge("on rise", on_rise, at, SYNC_EDGES);
+    check_edge("iso_n rise", iso_rise, on_rise, least_cycles(2'b11) + SETTLE_CYCLES);
+    check_none("fault", fault_rise);
+    expect_setting(2'b11, 1'b0, "in ON");
+    end_case();
+  endtask
+
+  // Reset sets slew_q to 00 and qod_q to 1 at once, from any setting, and OFF does not
+  // take the pins until it leaves for RAMP.
+  task automatic case_setting_reset();
+    int at;
+    int asserted;
+    bit reached;
+    begin_case("setting_reset");
+    restart();
+    @(negedge clk);
+    rst_n = 1'b0;
+    slew = 2'b11;
+    qod = 1'b0;
+    hold_setting(2'b00, 1'b1, 3, "in reset");
+    @(posedge clk);
+    #600 rst_n = 1'b1;
+    hold_setting(2'b00, 1'b1, 20, "in OFF after release");
+
+    where = "in ON";
+    slew = 2'b10;
+    power_on(at);
+    expect_setting(2'b10, 1'b0, "in ON");
+    @(posedge clk);
+    #460;
+    asserted = edges();
+    rst_n = 1'b0;
+    #1;
+    expect_setting(2'b00, 1'b1, "1 ns after reset");
+    expect_outputs(OUT_OFF, "1 ns after reset");
+    if (edges() != asserted) fail("bench crossed a clock edge");
+    hold_setting(2'b00, 1'b1, 3, "in reset");
+
+    where = "after release";
+    clear_events();
+    @(posedge clk);
+    #700 rst_n = 1'b1;
+    wait_outputs(OUT_ON, SYNC_EDGES + least_cycles(2'b10) + SETTLE_CYCLES + 10, reached);
+    if (!reached) fail("ON not reached after reset");
+    check_edge("slew_q or qod_q change", setting_change, on_rise, 0);
+    expect_setting(2'b10, 1'b0, "in ON");
+    end_case();
+  endtask
+
   // Reset in every state
   task automatic case_reset_in(input string state, input real offset);
     logic [3:0] want;
@@ -1001,6 +1367,15 @@ module sequencer_tb;
     case_on_trip_after_pg_lost();
     case_on_trip_with_disable();
     case_stale_trip();
+
+    case_rate_least_time();
+    case_rate_timeout();
+    case_rate_pg_at_timeout();
+    case_slow_rate_late_pg();
+    case_setting_held();
+    case_setting_with_enable();
+    case_setting_in_ramp();
+    case_setting_reset();
 
     case_reset_in("off", 150.0);
     case_reset_in("ramp", 333.0);

@@ -78,4 +78,18 @@ report [near [extract::rise_error_pct 8.0 10.0] 20.0 1e-9] rise_error_below [ext
 report [near [extract::rise_error_pct 10.0 8.0] 25.0 1e-9] rise_error_above [extract::rise_error_pct 10.0 8.0]
 report [catch {extract::rise_error_pct 8.0 0}] rise_error_zero "accepted a zero rise"
 
+# worst rise error over the rates
+set pairs [case_text model_rates_known.txt]
+report [near [extract::worst_rise_error_pct $pairs] 12.5 1e-9] worst_rates_known [extract::worst_rise_error_pct $pairs]
+report [near [extract::worst_rise_error_pct {9.0 10.0 10.0 8.0}] 25.0 1e-9] worst_last [extract::worst_rise_error_pct {9.0 10.0 10.0 8.0}]
+report [near [extract::worst_rise_error_pct {10.0 8.0 9.0 10.0}] 25.0 1e-9] worst_first [extract::worst_rise_error_pct {10.0 8.0 9.0 10.0}]
+foreach {name pairs} [list \
+    worst_empty {} \
+    worst_unpaired {7.7 7.9 4.0} \
+    worst_garbled [case_text model_rates_garbled.txt] \
+    worst_zero {7.7 7.9 4.0 0} \
+] {
+    report [catch {extract::worst_rise_error_pct $pairs}] $name "gave a worst error"
+}
+
 finish

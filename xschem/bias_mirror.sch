@@ -29,37 +29,40 @@ C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=cascode_gate}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=ref_mid}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=VDD5}
 T {8/4 cascode leaves 0.5 V on the unit} 70 -110 0 0 0.2 0.2 {}
-T {iramp leg} 660 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -200 0 0 {name=M3 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 680 -170 0 1 {name=l9 lab=iramp_mid}
+T {iramp legs, summed by slew: 1.6 uA always, 0.4 unless slew is 11, 1.0 while slew1 is low, 3.0 at slew 01} 660 -300 0 0 0.2 0.2 {}
+T {leg A} 660 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -200 0 0 {name=M3 W=12.8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 -170 0 1 {name=l9 lab=iramp_a_mid}
 C {lab_pin.sym} 640 -200 0 0 {name=l10 lab=ref_gate}
 C {lab_pin.sym} 680 -230 0 1 {name=l11 lab=VDD5}
 C {lab_pin.sym} 680 -200 0 1 {name=l12 lab=VDD5}
-T {three units for 3 uA} 730 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -100 0 0 {name=M4 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {1.6 uA, the slowest rate, 17.5 us into 1 nF at ss_hot} 730 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 -100 0 0 {name=M4 W=12.8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 680 -70 0 1 {name=l13 lab=iramp}
 C {lab_pin.sym} 640 -100 0 0 {name=l14 lab=cascode_gate}
-C {lab_pin.sym} 680 -130 0 1 {name=l15 lab=iramp_mid}
+C {lab_pin.sym} 680 -130 0 1 {name=l15 lab=iramp_a_mid}
 C {lab_pin.sym} 680 -100 0 1 {name=l16 lab=VDD5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M5 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 -170 0 1 {name=l17 lab=iramp_mid}
+T {leg B} 1100 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=M5 W=3.2 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 -170 0 1 {name=l17 lab=iramp_b_mid}
 C {lab_pin.sym} 1080 -200 0 0 {name=l18 lab=ref_gate}
 C {lab_pin.sym} 1120 -230 0 1 {name=l19 lab=VDD5}
 C {lab_pin.sym} 1120 -200 0 1 {name=l20 lab=VDD5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=M6 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 -70 0 1 {name=l21 lab=iramp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=M6 W=3.2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 -70 0 1 {name=l21 lab=iramp_b}
 C {lab_pin.sym} 1080 -100 0 0 {name=l22 lab=cascode_gate}
-C {lab_pin.sym} 1120 -130 0 1 {name=l23 lab=iramp_mid}
+C {lab_pin.sym} 1120 -130 0 1 {name=l23 lab=iramp_b_mid}
 C {lab_pin.sym} 1120 -100 0 1 {name=l24 lab=VDD5}
+T {leg C} 1540 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 -200 0 0 {name=M7 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1560 -170 0 1 {name=l25 lab=iramp_mid}
+C {lab_pin.sym} 1560 -170 0 1 {name=l25 lab=iramp_c_mid}
 C {lab_pin.sym} 1520 -200 0 0 {name=l26 lab=ref_gate}
 C {lab_pin.sym} 1560 -230 0 1 {name=l27 lab=VDD5}
 C {lab_pin.sym} 1560 -200 0 1 {name=l28 lab=VDD5}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 -100 0 0 {name=M8 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1560 -70 0 1 {name=l29 lab=iramp}
+C {lab_pin.sym} 1560 -70 0 1 {name=l29 lab=iramp_c}
 C {lab_pin.sym} 1520 -100 0 0 {name=l30 lab=cascode_gate}
-C {lab_pin.sym} 1560 -130 0 1 {name=l31 lab=iramp_mid}
+C {lab_pin.sym} 1560 -130 0 1 {name=l31 lab=iramp_c_mid}
 C {lab_pin.sym} 1560 -100 0 1 {name=l32 lab=VDD5}
 T {itail leg} 1980 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1980 -200 0 0 {name=M9 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -122,6 +125,67 @@ C {lab_pin.sym} 4280 -100 0 0 {name=l525 lab=onb5}
 C {lab_pin.sym} 4320 -130 0 1 {name=l526 lab=ref_gate}
 C {lab_pin.sym} 4320 -100 0 1 {name=l527 lab=VDD5}
 T {disconnects the reference diode from the pin while off, so the bench sink has nothing to sink} 4370 -110 0 0 0.2 0.2 {}
+T {leg D} 4800 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -200 0 0 {name=M56 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {three units for 3 uA, separate for their own mismatch} 4920 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 -230 0 1 {name=l2001 lab=VDD5}
+C {lab_pin.sym} 4780 -200 0 0 {name=l2002 lab=ref_gate}
+C {lab_pin.sym} 4820 -170 0 1 {name=l2003 lab=iramp_d_mid}
+C {lab_pin.sym} 4820 -200 0 1 {name=l2004 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -100 0 0 {name=M57 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -130 0 1 {name=l2005 lab=iramp_d_mid}
+C {lab_pin.sym} 4780 -100 0 0 {name=l2006 lab=cascode_gate}
+C {lab_pin.sym} 4820 -70 0 1 {name=l2007 lab=iramp_d}
+C {lab_pin.sym} 4820 -100 0 1 {name=l2008 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5240 -200 0 0 {name=M58 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5260 -230 0 1 {name=l2009 lab=VDD5}
+C {lab_pin.sym} 5220 -200 0 0 {name=l2010 lab=ref_gate}
+C {lab_pin.sym} 5260 -170 0 1 {name=l2011 lab=iramp_d_mid}
+C {lab_pin.sym} 5260 -200 0 1 {name=l2012 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5240 -100 0 0 {name=M59 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5260 -130 0 1 {name=l2013 lab=iramp_d_mid}
+C {lab_pin.sym} 5220 -100 0 0 {name=l2014 lab=cascode_gate}
+C {lab_pin.sym} 5260 -70 0 1 {name=l2015 lab=iramp_d}
+C {lab_pin.sym} 5260 -100 0 1 {name=l2016 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5680 -200 0 0 {name=M60 W=8 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5700 -230 0 1 {name=l2017 lab=VDD5}
+C {lab_pin.sym} 5660 -200 0 0 {name=l2018 lab=ref_gate}
+C {lab_pin.sym} 5700 -170 0 1 {name=l2019 lab=iramp_d_mid}
+C {lab_pin.sym} 5700 -200 0 1 {name=l2020 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5680 -100 0 0 {name=M61 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5700 -130 0 1 {name=l2021 lab=iramp_d_mid}
+C {lab_pin.sym} 5660 -100 0 0 {name=l2022 lab=cascode_gate}
+C {lab_pin.sym} 5700 -70 0 1 {name=l2023 lab=iramp_d}
+C {lab_pin.sym} 5700 -100 0 1 {name=l2024 lab=VDD5}
+T {leg switches} 6120 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6120 -200 0 0 {name=M62 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {2/0.5 drops a few mV at 3 uA, well inside the cascode's headroom} 6240 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6140 -230 0 1 {name=l2025 lab=iramp_b}
+C {lab_pin.sym} 6100 -200 0 0 {name=l2026 lab=slew1_5}
+C {lab_pin.sym} 6140 -170 0 1 {name=l2027 lab=iramp}
+C {lab_pin.sym} 6140 -200 0 1 {name=l2028 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6120 -100 0 0 {name=M63 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {leg B off only when both are high} 6240 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6140 -130 0 1 {name=l2029 lab=iramp_b}
+C {lab_pin.sym} 6100 -100 0 0 {name=l2030 lab=slew0_5}
+C {lab_pin.sym} 6140 -70 0 1 {name=l2031 lab=iramp}
+C {lab_pin.sym} 6140 -100 0 1 {name=l2032 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6560 -200 0 0 {name=M64 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 6580 -230 0 1 {name=l2033 lab=iramp_c}
+C {lab_pin.sym} 6540 -200 0 0 {name=l2034 lab=slew1_5}
+C {lab_pin.sym} 6580 -170 0 1 {name=l2035 lab=iramp}
+C {lab_pin.sym} 6580 -200 0 1 {name=l2036 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7000 -200 0 0 {name=M65 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 7020 -230 0 1 {name=l2037 lab=iramp_d}
+C {lab_pin.sym} 6980 -200 0 0 {name=l2038 lab=slew1_5}
+C {lab_pin.sym} 7020 -170 0 1 {name=l2039 lab=iramp_d_switch}
+C {lab_pin.sym} 7020 -200 0 1 {name=l2040 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7000 -100 0 0 {name=M66 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {leg D only at slew 01} 7120 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7020 -130 0 1 {name=l2041 lab=iramp_d_switch}
+C {lab_pin.sym} 6980 -100 0 0 {name=l2042 lab=slew0b_5}
+C {lab_pin.sym} 7020 -70 0 1 {name=l2043 lab=iramp}
+C {lab_pin.sym} 7020 -100 0 1 {name=l2044 lab=VDD5}
 T {cascode bias} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 120 0 0 {name=M13 W=2 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l49 lab=helper}
@@ -317,3 +381,6 @@ C {lab_pin.sym} 3820 1490 0 1 {name=l404 lab=ok_tail}
 C {lab_pin.sym} 3780 1520 0 0 {name=l405 lab=ok_gate}
 C {lab_pin.sym} 3820 1550 0 1 {name=l406 lab=VSS}
 C {lab_pin.sym} 3820 1520 0 1 {name=l407 lab=VSS}
+C {ipin.sym} -600 -120 0 0 {name=p13 lab=slew0_5}
+C {ipin.sym} -600 -80 0 0 {name=p14 lab=slew0b_5}
+C {ipin.sym} -600 -40 0 0 {name=p15 lab=slew1_5}

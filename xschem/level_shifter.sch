@@ -182,6 +182,145 @@ C {lab_pin.sym} 3620 30 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 3620 0 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 3600 -230 0 1 {name=l113 lab=VDD5}
 C {lab_pin.sym} 3600 -170 0 1 {name=l114 lab=core_low}
+T {mode shifters} 140 1300 0 0 0.3 0.3 {}
+T {static latches like the on latch, sharing its VCORE-present detector} 140 1340 0 0 0.2 0.2 {}
+T {slew0} 200 1400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1500 0 0 {name=M50 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {core inverter, as M1 and M2} 320 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1470 0 1 {name=l1001 lab=VCORE}
+C {lab_pin.sym} 180 1500 0 0 {name=l1002 lab=slew0}
+C {lab_pin.sym} 220 1530 0 1 {name=l1003 lab=slew0b}
+C {lab_pin.sym} 220 1500 0 1 {name=l1004 lab=VCORE}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1600 0 0 {name=M51 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 1 {name=l1005 lab=slew0b}
+C {lab_pin.sym} 180 1600 0 0 {name=l1006 lab=slew0}
+C {lab_pin.sym} 220 1630 0 1 {name=l1007 lab=VSS}
+C {lab_pin.sym} 220 1600 0 1 {name=l1008 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1750 0 0 {name=M52 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {as M3 and M4, so the pull-downs win at fs, 1.62 V, -40 C} 320 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1720 0 1 {name=l1009 lab=VDD5}
+C {lab_pin.sym} 180 1750 0 0 {name=l1010 lab=slew0b_5}
+C {lab_pin.sym} 220 1780 0 1 {name=l1011 lab=slew0_5}
+C {lab_pin.sym} 220 1750 0 1 {name=l1012 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1850 0 0 {name=M53 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 1820 0 1 {name=l1013 lab=VDD5}
+C {lab_pin.sym} 180 1850 0 0 {name=l1014 lab=slew0_5}
+C {lab_pin.sym} 220 1880 0 1 {name=l1015 lab=slew0b_5}
+C {lab_pin.sym} 220 1850 0 1 {name=l1016 lab=VDD5}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1950 0 0 {name=M54 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {as M5 and M6} 320 1940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1920 0 1 {name=l1017 lab=slew0b_5}
+C {lab_pin.sym} 180 1950 0 0 {name=l1018 lab=slew0}
+C {lab_pin.sym} 220 1980 0 1 {name=l1019 lab=VSS}
+C {lab_pin.sym} 220 1950 0 1 {name=l1020 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2050 0 0 {name=M55 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 2020 0 1 {name=l1021 lab=slew0_5}
+C {lab_pin.sym} 180 2050 0 0 {name=l1022 lab=slew0b}
+C {lab_pin.sym} 220 2080 0 1 {name=l1023 lab=VSS}
+C {lab_pin.sym} 220 2050 0 1 {name=l1024 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2200 0 0 {name=M56 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {core_low clears to the default rate} 320 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2170 0 1 {name=l1025 lab=slew0_5}
+C {lab_pin.sym} 180 2200 0 0 {name=l1026 lab=core_low}
+C {lab_pin.sym} 220 2230 0 1 {name=l1027 lab=VSS}
+C {lab_pin.sym} 220 2200 0 1 {name=l1028 lab=VSS}
+T {slew1} 1200 1400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1500 0 0 {name=M57 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l1029 lab=VCORE}
+C {lab_pin.sym} 1180 1500 0 0 {name=l1030 lab=slew1}
+C {lab_pin.sym} 1220 1530 0 1 {name=l1031 lab=slew1b}
+C {lab_pin.sym} 1220 1500 0 1 {name=l1032 lab=VCORE}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1600 0 0 {name=M58 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=l1033 lab=slew1b}
+C {lab_pin.sym} 1180 1600 0 0 {name=l1034 lab=slew1}
+C {lab_pin.sym} 1220 1630 0 1 {name=l1035 lab=VSS}
+C {lab_pin.sym} 1220 1600 0 1 {name=l1036 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1750 0 0 {name=M59 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1720 0 1 {name=l1037 lab=VDD5}
+C {lab_pin.sym} 1180 1750 0 0 {name=l1038 lab=slew1b_5}
+C {lab_pin.sym} 1220 1780 0 1 {name=l1039 lab=slew1_5}
+C {lab_pin.sym} 1220 1750 0 1 {name=l1040 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1850 0 0 {name=M60 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1820 0 1 {name=l1041 lab=VDD5}
+C {lab_pin.sym} 1180 1850 0 0 {name=l1042 lab=slew1_5}
+C {lab_pin.sym} 1220 1880 0 1 {name=l1043 lab=slew1b_5}
+C {lab_pin.sym} 1220 1850 0 1 {name=l1044 lab=VDD5}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1950 0 0 {name=M61 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1920 0 1 {name=l1045 lab=slew1b_5}
+C {lab_pin.sym} 1180 1950 0 0 {name=l1046 lab=slew1}
+C {lab_pin.sym} 1220 1980 0 1 {name=l1047 lab=VSS}
+C {lab_pin.sym} 1220 1950 0 1 {name=l1048 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2050 0 0 {name=M62 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2020 0 1 {name=l1049 lab=slew1_5}
+C {lab_pin.sym} 1180 2050 0 0 {name=l1050 lab=slew1b}
+C {lab_pin.sym} 1220 2080 0 1 {name=l1051 lab=VSS}
+C {lab_pin.sym} 1220 2050 0 1 {name=l1052 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2200 0 0 {name=M63 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {core_low clears to the default rate} 1320 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2170 0 1 {name=l1053 lab=slew1_5}
+C {lab_pin.sym} 1180 2200 0 0 {name=l1054 lab=core_low}
+C {lab_pin.sym} 1220 2230 0 1 {name=l1055 lab=VSS}
+C {lab_pin.sym} 1220 2200 0 1 {name=l1056 lab=VSS}
+T {qod} 2200 1400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1500 0 0 {name=M64 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1470 0 1 {name=l1057 lab=VCORE}
+C {lab_pin.sym} 2180 1500 0 0 {name=l1058 lab=qod}
+C {lab_pin.sym} 2220 1530 0 1 {name=l1059 lab=qodb}
+C {lab_pin.sym} 2220 1500 0 1 {name=l1060 lab=VCORE}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1600 0 0 {name=M65 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1570 0 1 {name=l1061 lab=qodb}
+C {lab_pin.sym} 2180 1600 0 0 {name=l1062 lab=qod}
+C {lab_pin.sym} 2220 1630 0 1 {name=l1063 lab=VSS}
+C {lab_pin.sym} 2220 1600 0 1 {name=l1064 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1750 0 0 {name=M66 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1720 0 1 {name=l1065 lab=VDD5}
+C {lab_pin.sym} 2180 1750 0 0 {name=l1066 lab=qodb_5}
+C {lab_pin.sym} 2220 1780 0 1 {name=l1067 lab=qod_5}
+C {lab_pin.sym} 2220 1750 0 1 {name=l1068 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1850 0 0 {name=M67 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1820 0 1 {name=l1069 lab=VDD5}
+C {lab_pin.sym} 2180 1850 0 0 {name=l1070 lab=qod_5}
+C {lab_pin.sym} 2220 1880 0 1 {name=l1071 lab=qodb_5}
+C {lab_pin.sym} 2220 1850 0 1 {name=l1072 lab=VDD5}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 1950 0 0 {name=M68 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 1920 0 1 {name=l1073 lab=qodb_5}
+C {lab_pin.sym} 2180 1950 0 0 {name=l1074 lab=qod}
+C {lab_pin.sym} 2220 1980 0 1 {name=l1075 lab=VSS}
+C {lab_pin.sym} 2220 1950 0 1 {name=l1076 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 2050 0 0 {name=M69 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 2020 0 1 {name=l1077 lab=qod_5}
+C {lab_pin.sym} 2180 2050 0 0 {name=l1078 lab=qodb}
+C {lab_pin.sym} 2220 2080 0 1 {name=l1079 lab=VSS}
+C {lab_pin.sym} 2220 2050 0 1 {name=l1080 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 2200 0 0 {name=M70 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {core_low sets qod, so the idle rail is held while VCORE is away} 2320 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 2170 0 1 {name=l1081 lab=qodb_5}
+C {lab_pin.sym} 2180 2200 0 0 {name=l1082 lab=core_low}
+C {lab_pin.sym} 2220 2230 0 1 {name=l1083 lab=VSS}
+C {lab_pin.sym} 2220 2200 0 1 {name=l1084 lab=VSS}
+T {discharge gate} 3200 1400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1500 0 0 {name=M71 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {dis5 = onb5 and qod: a NOR of on5 and qodb_5} 3320 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 1470 0 1 {name=l1085 lab=VDD5}
+C {lab_pin.sym} 3180 1500 0 0 {name=l1086 lab=qodb_5}
+C {lab_pin.sym} 3220 1530 0 1 {name=l1087 lab=dis_stack}
+C {lab_pin.sym} 3220 1500 0 1 {name=l1088 lab=VDD5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1600 0 0 {name=M72 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1570 0 1 {name=l1089 lab=dis_stack}
+C {lab_pin.sym} 3180 1600 0 0 {name=l1090 lab=on5}
+C {lab_pin.sym} 3220 1630 0 1 {name=l1091 lab=dis5}
+C {lab_pin.sym} 3220 1600 0 1 {name=l1092 lab=VDD5}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 1750 0 0 {name=M73 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {drops dis5 within nanoseconds of on5, long before the ramp starts} 3320 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 1720 0 1 {name=l1093 lab=dis5}
+C {lab_pin.sym} 3180 1750 0 0 {name=l1094 lab=on5}
+C {lab_pin.sym} 3220 1780 0 1 {name=l1095 lab=VSS}
+C {lab_pin.sym} 3220 1750 0 1 {name=l1096 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 1850 0 0 {name=M74 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1820 0 1 {name=l1097 lab=dis5}
+C {lab_pin.sym} 3180 1850 0 0 {name=l1098 lab=qodb_5}
+C {lab_pin.sym} 3220 1880 0 1 {name=l1099 lab=VSS}
+C {lab_pin.sym} 3220 1850 0 1 {name=l1100 lab=VSS}
 C {ipin.sym} 60 -380 0 0 {name=p1 lab=on}
 C {iopin.sym} 60 -360 0 0 {name=p2 lab=VCORE}
 C {iopin.sym} 60 -340 0 0 {name=p3 lab=VDD5}
@@ -189,3 +328,10 @@ C {iopin.sym} 60 -320 0 0 {name=p4 lab=VSS}
 C {opin.sym} 60 -300 0 0 {name=p5 lab=on5}
 C {opin.sym} 60 -280 0 0 {name=p6 lab=onb5}
 C {opin.sym} 60 -260 0 0 {name=p7 lab=core_low}
+C {ipin.sym} 60 -240 0 0 {name=p8 lab=slew0}
+C {ipin.sym} 60 -220 0 0 {name=p9 lab=slew1}
+C {ipin.sym} 60 -200 0 0 {name=p10 lab=qod}
+C {opin.sym} 60 -180 0 0 {name=p11 lab=slew0_5}
+C {opin.sym} 60 -160 0 0 {name=p12 lab=slew0b_5}
+C {opin.sym} 60 -140 0 0 {name=p13 lab=slew1_5}
+C {opin.sym} 60 -120 0 0 {name=p14 lab=dis5}

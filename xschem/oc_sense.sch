@@ -67,12 +67,12 @@ C {lab_pin.sym} 1180 150 0 0 {name=l30 lab=cmp_diode}
 C {lab_pin.sym} 1220 180 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 150 0 1 {name=l32 lab=VSS}
 T {load diode, long so that its mismatch counts little} 1270 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=M9 W=1.15 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=M9 W=1.3 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l33 lab=cmp_out}
 C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=cmp_diode}
 C {lab_pin.sym} 1220 330 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l36 lab=VSS}
-T {15 % wider than M8, so equal inputs read no trip} 1270 290 0 0 0.2 0.2 {}
+T {30 % wider than M8, so equal inputs read no trip with every mismatch draw} 1270 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 450 0 0 {name=M10 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 1 {name=l37 lab=second}
 C {lab_pin.sym} 1180 450 0 0 {name=l38 lab=cmp_out}

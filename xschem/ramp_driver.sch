@@ -20,9 +20,9 @@ C {lab_pin.sym} 420 -230 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} 420 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 -200 0 1 {name=l8 lab=VSS}
 T {rail discharge} 560 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {4/0.5: a few hundred ohms empties 1 nF in well under a microsecond and holds an idle domain at VSS against header leakage and bounce} 560 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 -200 0 0 {name=l9 lab=onb5}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -200 0 0 {name=M3 W=8 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {8/0.5 in two fingers: under 500 ohm at ss_hot with 4.5 V on its gate, so 1 nF empties in well under a microsecond and an idle domain is held at VSS against header leakage and bounce} 560 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 -200 0 0 {name=l9 lab=dis5}
 C {lab_pin.sym} 620 -230 0 1 {name=l10 lab=vsw}
 C {lab_pin.sym} 620 -170 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 -200 0 1 {name=l12 lab=VSS}
@@ -37,3 +37,4 @@ C {iopin.sym} 60 -340 0 0 {name=p3 lab=gate}
 C {iopin.sym} 60 -320 0 0 {name=p4 lab=vsw}
 C {iopin.sym} 60 -300 0 0 {name=p5 lab=VDD5}
 C {iopin.sym} 60 -280 0 0 {name=p6 lab=VSS}
+C {ipin.sym} 60 -260 0 0 {name=p7 lab=dis5}

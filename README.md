@@ -1,31 +1,32 @@
 # tetrail
 
-tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within tens of nanoseconds when the domain draws more than about 55 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA.
+tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within tens of nanoseconds when the domain draws more than about 55 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA. Four ramp rates can be chosen (slew), and the discharge of the idle domain can be left off (qod) so that the domain keeps its charge.
 
-The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp, power-good, the sequencer, the overcurrent trip, the low-power off state and the discharge of the idle domain are new.
+The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp with its selectable rate, power-good, the sequencer, the overcurrent trip, the low-power off state and the discharge of the idle domain are new.
 
 ## Block diagram
 
 ```
- on ───► level_shifter ── on5, onb5 ──► oc_sense ── onb5_drv ──► ramp_driver ──gate──► switch_array
-      (VCORE-present detector)          ▲     ▲  │                 ▲   │ C_ramp      VCORE ─Rm─ vd (drains)
-             │            isense, itrip │     │  └──► oc           │   │ pull-down   VSW ───Rm─ vs (sources)
-             │   IREF ──► bias_mirror ──┘     └── gate, vd, vs     │   └ discharge ──► VSW
-             │   (off while on5 is low) └────────── iramp ─────────┘
-             │                 └── itail, ibias, bias_ok ──┐
-             │                                             ▼
-             └────────────── core_low ────────────► pg_comparator ◄── VSW and VCORE dividers, feet open while off
-                                                           │
-                                                           └──► pg
- enable, clk, rst_n ──► sequencer ──► on, iso_n, fault, fault_oc    (pg, oc ──► sequencer)
+ on, slew, qod ──► level_shifter ── on5, onb5 ──► oc_sense ── onb5_drv ──► ramp_driver ── gate ──► switch_array
+   (VCORE-present  │      │                         ▲   │ ▲                  ▲     ▲     C_ramp      VCORE ─Rm─ vd (drains)
+    detector and   │      │                         │   │ └ gate, vd, vs     │     │     pull-down   VSW ───Rm─ vs (sources)
+    mode latches)  │      └── dis5 ─────────────────┼───┼────────────────────┼─────┘     discharge ──► VSW
+                   │ slew0_5, slew0b_5, slew1_5     │   └──► oc              │
+                   ▼                                │ isense, itrip          │ iramp, summed from the rate legs
+   IREF ──────► bias_mirror ────────────────────────┴────────────────────────┘
+   (off while on5 is low)  └── itail, ibias, bias_ok ──┐
+                                                       ▼
+   level_shifter ── core_low ─────────────────► pg_comparator ◄── VSW and VCORE dividers, feet open while off
+                                                       └──► pg
+ enable, slew, qod, clk, rst_n ──► sequencer ──► on, slew_q, qod_q, iso_n, fault, fault_oc    (pg, oc ──► sequencer)
 ```
 
 The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gates and the sequencer run from VCORE (1.62 to 1.98 V).
 
 | Block | Kind | File |
 |---|---|---|
-| level_shifter | xschem leaf | xschem/level_shifter.sch |
-| bias_mirror | xschem leaf | xschem/bias_mirror.sch |
+| level_shifter | xschem leaf, the on latch, the three mode latches (slew and qod) and the discharge gate | xschem/level_shifter.sch |
+| bias_mirror | xschem leaf, with the four switched legs of the ramp current | xschem/bias_mirror.sch |
 | ramp_driver | xschem leaf, drawn | xschem/ramp_driver.sch, layout/ramp_driver.tcl |
 | switch_array | xschem leaf, drawn | xschem/switch_array.sch, layout/switch_array.tcl |
 | pg_comparator | xschem leaf | xschem/pg_comparator.sch |
