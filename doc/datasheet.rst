@@ -349,6 +349,10 @@ Turn-on at the four corners into 1 nF and 10 mA, with the gate (dashed). The
 rail follows the gate about 1.4 V below it, and the body effect makes it rise
 a little slower than the gate does.
 
+.. image:: plots/rates.png
+
+Turn-on at each of the four ramp rates at tt, into 1 nF and 10 mA.
+
 .. image:: plots/drop.png
 
 On-state drop against load current from the model, whose header and rail
@@ -364,10 +368,9 @@ mirror, at each corner (no mismatch).
 .. image:: plots/iq.png
 
 Quiescent current of each supply with the switch off and on, load excluded.
-The specification bounds the larger of the two sums at tt. This plot was drawn
-before the bias was gated off with the switch, so its off bars show the earlier
-4.0 uA of VDD5 and 1.8 uA of VCORE at tt. The off state now draws 0.68 uA at
-tt (see Off state).
+The specification bounds the larger of the two sums at tt. With the bias gated
+off, the off state draws 0.68 uA at tt, nearly all of it from VDD5 (see Off
+state).
 
 The curves are made by ``make plots``, which runs ``signoff sim`` on
 plots/plots.toml for the transistor curves and ``make records`` for the model
