@@ -50,6 +50,14 @@ set the passives against the transistors.
 Results
 -------
 
+The figures below predate the ramp rates, the output discharge select and the
+trip comparator's wider built-in offset (30 % in place of 15 %), and the
+crossings have not been run since. The benches of signoff/modes.toml are not
+part of crossings/crossings.toml, so no rate or discharge bench has run at a
+crossing. At the locked corners those changes moved the default rate's rise by
+under 1 % and the drop not at all (``signoff run``), but the trip current rose
+by about 9 mA.
+
 The crossings were run again once the overcurrent trip and the low-power off
 state were in, with switch_array and ramp_driver from their extracted layouts
 and the other leaves, oc_sense among them, as schematics. ``make crossings``

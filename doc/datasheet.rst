@@ -112,9 +112,9 @@ Event                                           Time
 =============================================== ===========================
 enable rises                                    0
 on rises (RAMP)                                 2 to 3 us
-bias up, ramp starts                            about 2 us after on
-VSW 10 to 90 %                                  7.6 to 9.3 us, 7.7 us at tt
-gate within 0.5 V of VDD5                       22.0 to 28.4 us after on
+bias up, ramp starts                            2 to 3 us after on
+VSW 10 to 90 %                                  7.5 to 9.3 us, 7.7 us at tt
+gate within 0.5 V of VDD5                       22.7 to 28.9 us after on
 SETTLE                                          32 cycles after on, slew 00
 iso_n rises (ON)                                48 cycles after on, slew 00
 =============================================== ===========================
@@ -158,10 +158,12 @@ header's source falls below it, the header carries more than the trip current.
 The comparison is ratiometric, so it holds whether the header is a source
 follower during the ramp or fully on, and it does not move with the header's
 on resistance over the corners. The rail metal is outside it, because both
-devices see the same drain and source straps. The comparator has a small
-built-in offset towards no trip (its output load is 15 % wider than its diode),
-so that equal inputs, for example both sources at VSS before the gate has
-reached its threshold, read as no trip.
+devices see the same drain and source straps. The comparator has a built-in
+offset towards no trip (its output load is 30 % wider than its diode), so that
+equal inputs, for example both sources at VSS before the gate has reached its
+threshold, read as no trip in every mismatch sample. Widening the load from
+15 % to 30 % raised the trip current at tt from 52.8 to 62.3 mA (oc_trip bench,
+``signoff sim`` at tt, stage extracted).
 
 A trip sets a latch on VDD5 that turns the ramp driver off directly, with no
 clock: the driver's input is ``onb5`` or the latch, so the gate is pulled down
@@ -179,12 +181,12 @@ trips it.
 ==================================== ========================= ======= ======= ======= ===== ===========
 Parameter                            Condition                 Min     Typ     Max     Unit  Source
 ==================================== ========================= ======= ======= ======= ===== ===========
-Trip current                         load ramped at 2 mA/us    52.8    52.8    59.0    mA    extracted
-Trip current under mismatch          20 samples, tt, ss_cold   42.3            68.4    mA    extracted
-Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.029   0.030   0.032   us    extracted
-Short in ON, peak header current     before the trip acts      724     837     892     mA    extracted
-Short at turn-on, peak               1 ohm before on rises     37.9    59.8    71.0    mA    extracted
-Short at turn-on, off time           from the peak to 100 uA   0.0054  0.0057  0.0067  us    extracted
+Trip current                         load ramped at 2 mA/us    62.3    62.3    68.1    mA    extracted
+Trip current under mismatch          20 samples, tt, ss_cold   51.4            85.5    mA    extracted
+Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.030   0.031   0.035   us    extracted
+Short in ON, peak header current     before the trip acts      724     836     891     mA    extracted
+Short at turn-on, peak               1 ohm before on rises     55.1    73.2    83.9    mA    extracted
+Short at turn-on, off time           from the peak to 100 uA   0.0056  0.0059  0.0071  us    extracted
 ==================================== ========================= ======= ======= ======= ===== ===========
 
 The project's limits are a trip of 25 to 100 mA at every corner and in every
@@ -222,8 +224,10 @@ Current while on                both supplies, no load     8.81     9.66     10.
 The project's limits are at most 1 uA off and at most 10 uA on, both at tt,
 and the off-state current at the other corners is recorded by a stretch row.
 The bias takes about 2 us to start after ``on`` rises (``bias_ok`` rose 1.8 us
-after ``on`` at tt in a scratch run of the macro), which delays the ramp by as
-much and is covered by RAMP's least time. pg reads not good while the bias
+after ``on`` at tt in a scratch run of the macro, before the rate legs were
+added), which delays the ramp by as much and is covered by RAMP's least time.
+The rate legs add gate area to the reference node, and the 10 % point of the
+rise bench moved from 7.9 to 8.6 us after ``on`` at tt with them. pg reads not good while the bias
 is off, because a comparator with no tail reads not good and ``bias_ok`` falls
 with the mirror.
 
@@ -277,7 +281,7 @@ Parameter                       Condition                    Min      Typ      M
 Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   extracted
 VSW 5 us after turn-off         qod high, 1 nF, no load      0.006    0.006    0.031    mV    extracted
 VSW kept 20 us after turn-off   qod low, 1 nF, no load       99.5     99.5     99.6     %     extracted
-VSW under 300 mVpp bounce, off  qod low, rail empty          0.108    0.108    1.38     mV    extracted
+VSW under 300 mVpp bounce, off  qod low, rail empty          0.125    0.125    1.38     mV    extracted
 =============================== ============================ ======== ======== ======== ===== ===========
 
 The project's limits are at most 500 ohm, at most 20 mV after 5 us, at least
@@ -298,21 +302,21 @@ each corner of the same run.
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
 Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    extracted
-Rise, VSW 10 to 90 %            1 nF and 10 mA             7.59     7.70     9.27     us    extracted
+Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.53     7.67     9.26     us    extracted
 Current above the load          during the rise, 1 nF      0.178    0.195    0.214    mA    extracted
 Turn-off, to under 100 uA       from on falling            0.017    0.017    0.021    us    extracted
-Power-good rising threshold     share of VCORE             91.3     91.4     92.4     %     schematic
+Power-good rising threshold     share of VCORE             91.1     91.1     92.4     %     schematic
                                                                     to 92.3
-Power-good hysteresis           on VSW                     52.0     56.2     70.3     mV    schematic
-                                                                    to 62.7
+Power-good hysteresis           on VSW                     47.7     52.1     73.6     mV    schematic
+                                                                    to 66.2
 Off-state leakage into VSW      VSW at 0 V                 0.000001 0.0016   0.118    uA    extracted
 Quiescent current, off or on    both supplies, no load     8.81     9.66     10.76    uA    extracted
-VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.104    0.107    0.168    mV    extracted
+VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.106    0.109    0.141    mV    extracted
 pg or driver toggles, bounce    on and off                 0        0        0              extracted
-VSW while supplies come up      off, either order          0.51     0.69     9.54     mV    extracted
+VSW while supplies come up      off, either order          0.58     0.79     9.64     mV    extracted
 Header on resistance            full gate drive, 10 mA     0.545    0.757    1.273    ohm   model bench
 Rail metal, pins to header      kit metal at the corner    0.290    0.328    0.453    ohm   model bench
-Model rise against transistors  1 nF and 10 mA             3.84     4.14     4.40     %     model
+Model rise against transistors  1 nF and 10 mA, worst rate 3.84     4.13     4.87     %     model
 =============================== ========================== ======== ======== ======== ===== ===========
 
 The specification's limits are a drop of at most 40 mV (25 mV stretch), a rise
@@ -332,8 +336,8 @@ Check                               Result      Run
 Failed checks in the logic bench    0           Icarus, tb/sequencer_tb.sv
 Unknown outputs after reset         0           Icarus, tb/reset_tb.sv
 Routing and antenna violations      0           stock OpenROAD flow
-Setup slack, slow and fast          9.35, 9.70  ns, OpenSTA with OpenRCX
-Hold slack, slow and fast           0.66, 0.20  ns, OpenSTA with OpenRCX
+Setup slack, slow and fast          9.07, 9.60  ns, OpenSTA with OpenRCX
+Hold slack, slow and fast           0.65, 0.20  ns, OpenSTA with OpenRCX
 =================================== =========== =========================
 
 The slacks are at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. The setup
@@ -380,22 +384,26 @@ Model records
 -------------
 
 The Verilog-A model (model/tetrail.va, compiled by OpenVAF) takes its ramp
-current, gate capacitance, header, rail metal, power-good thresholds and
-turn-off time from block simulations at each corner. Against the transistor
-rise bench its rise time is within 3.9 to 4.4 % at every corner
-(``signoff run``, row model_rise). ``make records`` uses it for the sweeps that
-are too long for CI. doc/records/model_rise.txt and doc/records/model_drop.txt
-hold the results. At tt the rise stays at 8.0 to 8.1 us from 0.1 to 10 nF and
-from 0 to 20 mA, because the ramp and not the load sets it. The current above
-the load grows with the decoupling:
+current at each rate, gate capacitance, header, rail metal, power-good
+thresholds, trip current and turn-off time from block simulations at each
+corner. It has the macro's pins, so ``slew0`` and ``slew1`` choose its ramp
+current, ``qod`` its discharge, and a smooth latch on an internal state turns
+its gate off and raises ``oc`` above the trip current. Against the transistor
+rise bench its rise time is within 3.8 to 4.9 % at every rate and
+corner (``signoff run``, row model_rise, the worst of the four rates).
+``make records`` uses it at the default rate for the sweeps that are too long
+for CI. doc/records/model_rise.txt and doc/records/model_drop.txt hold the
+results. At tt the rise stays at 7.96 to 8.08 us from 0.1 to 10 nF and from 0
+to 20 mA, because the ramp and not the load sets it. The current above the
+load grows with the decoupling:
 
 ============ =================
 Decoupling   Inrush above load
 ============ =================
 0.1 nF       0.02 mA
 1 nF         0.19 mA
-4.7 nF       0.87 mA
-10 nF        1.86 mA
+4.7 nF       0.88 mA
+10 nF        1.87 mA
 ============ =================
 
 Power-good under mismatch
@@ -428,7 +436,7 @@ KLayout's and Magic's DRC with no errors and match their schematics in netgen
 (``signoff run signoff/power_stage.toml``). The level shifter, the bias mirror,
 the comparator and the routes from the stage to the macro pins are not drawn
 yet. The sequencer goes through the stock OpenROAD flow on sky130hd
-(flow/config.mk). It synthesises to 16 flip-flops and about 816 um² of cells,
+(flow/config.mk). It synthesises to 29 flip-flops and about 1,485 um² of cells,
 and is placed and routed on a 70 by 70 um die.
 
 Changes from the 65 nm switch
@@ -480,12 +488,13 @@ Where the figures come from
 ---------------------------
 
 Every transistor figure comes from ``signoff run signoff/tetrail.toml`` at tt,
-ss_cold, ss_hot and ff_hot. switch_array and ramp_driver are simulated from
-their extracted layouts (capacitance only, with the rail straps as kit metal
-resistors computed from the drawn straps). level_shifter, bias_mirror and
-pg_comparator are schematics with junction areas and estimated wire loads.
-Model figures come from the Verilog-A model with parameters that the model
-bench extracts at the same corner. The sequencer's figures come from Icarus
-and from the stock OpenROAD flow. oc_sense is a schematic too, and the
-overcurrent trip, fault and off-state rows run with it on the extracted
-stage.
+ss_cold, ss_hot and ff_hot, and those of the ramp rates and the discharge select
+from ``signoff run signoff/modes.toml``, which runs the same netlists beside it.
+switch_array and ramp_driver are simulated from their extracted layouts
+(capacitance only, with the rail straps as kit metal resistors computed from the
+drawn straps). level_shifter, bias_mirror and pg_comparator are schematics with
+junction areas and estimated wire loads. Model figures come from the Verilog-A
+model with parameters that the model bench extracts at the same corner. The
+sequencer's figures come from Icarus and from the stock OpenROAD flow. oc_sense
+is a schematic too, and the overcurrent trip, fault and off-state rows run with
+it on the extracted stage.

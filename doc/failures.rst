@@ -277,3 +277,8 @@ with both inputs at VSS before the gate reaches its threshold it read a trip.
 The built-in offset of about 9 mV (M9 15 % wider than its diode M8) was only
 about two sigma of the comparator's offset (3 sigma near 12 mV, see above).
 M9 is now 30 % wider than M8.
+With 20 samples at tt and ss_cold the trip now lies between 51.4 and 85.5 mA
+and no sample trips at turn-on, and the nominal trip is 62.3 mA at tt, 68.1 mA
+at ss_cold, 66.1 mA at ss_hot and 67.3 mA at ff_hot (``signoff sim`` of
+oc_trip, stage extracted). The short at turn-on peaks 84 mA at ff_hot against
+150 mA.

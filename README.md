@@ -40,42 +40,52 @@ Pins, the power-up and power-down sequence with its timing, the electrical chara
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot, which ends in SIGNOFF PASS. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror, pg_comparator and oc_sense are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins. While any of them is a schematic, signoff prints every row of the macro as "met on the schematic", even a row whose figure is set by the extracted stage, and the table below keeps that label with the extracted part beside it. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
+The macro's figures come from `signoff run signoff/tetrail.toml` (the specification's rows with the trip and off-state rows) and `signoff run signoff/modes.toml` (the ramp rates and the discharge select) at the four corners tt, ss_cold, ss_hot and ff_hot, which both end in SIGNOFF PASS. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror, pg_comparator and oc_sense are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins. While any of them is a schematic, signoff prints every row of the macro as "met on the schematic", even a row whose figure is set by the extracted stage, and the table below keeps that label with the extracted part beside it. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
 | drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met on the schematic, stage extracted |
 | drop of the power stage alone (`signoff run signoff/power_stage.toml`) | at most 40 mV | 6.4 mV | 14.2 mV | ss_hot | met, extracted |
-| rise, 10 to 90 %, 1 nF and 10 mA | 2 to 20 us (project window 5 to 12) | 7.6 us | 9.3 us | ss_hot | met on the schematic, stage extracted |
+| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.6 us | 9.3 us | ss_hot | met on the schematic, stage extracted |
 | inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met on the schematic, stage extracted |
 | turn-off to under 100 uA | at most 1 us | 0.017 us | 0.021 us | ss_hot | met on the schematic, stage extracted |
-| pg rising threshold, share of VCORE | 85 to 95 % | 91.3 % | 92.4 % | ss_cold, sample 10 | met on the schematic |
-| pg hysteresis on VSW | at least 20 mV | 70.3 mV | 52.0 mV | ss_cold, sample 13 | met on the schematic |
+| pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.4 % | ss_cold, sample 15 | met on the schematic |
+| pg hysteresis on VSW | at least 20 mV | 73.6 mV | 47.7 mV | ss_cold, sample 7 | met on the schematic |
 | pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met on the schematic, stage extracted |
-| VSW under bounce, off | at most 20 mV | 0.10 mV | 0.17 mV | ff_hot | met on the schematic, stage extracted |
+| VSW under bounce, off | at most 20 mV | 0.11 mV | 0.14 mV | ff_hot | met on the schematic, stage extracted |
 | off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met on the schematic, stage extracted; other corners recorded by a stretch row |
 | quiescent current, both supplies, load excluded, the larger of off and on | at most 15 uA at tt | 8.8 uA (ss_hot) | 9.7 uA at tt, 10.8 uA at ff_hot | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
 | sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met on the schematic, stage extracted (function_tt and function) |
-| VSW while supplies come up, off | at most 20 mV | 0.51 mV | 9.5 mV | ff_hot | met on the schematic, stage extracted |
+| VSW while supplies come up, off | at most 20 mV | 0.58 mV | 9.6 mV | ff_hot | met on the schematic, stage extracted |
 | pg assertions while supplies come up | 0 | 0 | 0 | every corner | met on the schematic, stage extracted |
-| overcurrent trip, load ramped at 2 mA/us (project) | 25 to 100 mA | 52.8 mA | 59.0 mA | ss_hot | met on the schematic, stage extracted |
-| overcurrent trip, 20 mismatch samples (project) | 25 to 100 mA | 42.3 mA | 68.4 mA | ss_cold | met on the schematic, stage extracted |
-| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.029 us | 0.032 us | ss_hot | met on the schematic, stage extracted |
-| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 37.9 mA | 71.0 mA | ss_cold | met on the schematic, stage extracted |
-| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0054 us | 0.0067 us | ss_hot | met on the schematic, stage extracted |
-| short in ON, FAULT with fault_oc, recovery and a quick re-enable, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met on the schematic, stage extracted |
+| overcurrent trip, load ramped at 2 mA/us (project) | 25 to 100 mA | 62.3 mA | 68.1 mA | ss_cold | met on the schematic, stage extracted |
+| overcurrent trip, 20 mismatch samples (project) | 25 to 100 mA | 51.4 mA | 85.5 mA | ss_cold, sample 16 | met on the schematic, stage extracted |
+| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.030 us | 0.035 us | ss_cold | met on the schematic, stage extracted |
+| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 55.1 mA | 83.9 mA | ff_hot | met on the schematic, stage extracted |
+| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0056 us | 0.0071 us | ss_hot | met on the schematic, stage extracted |
+| short in ON, FAULT with fault_oc, recovery, a quick re-enable, and a re-enable onto a rail left charged with qod low at slew 10, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met on the schematic, stage extracted |
 | current while off, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.96 uA at ss_cold | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
 | current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.8 uA (ss_hot) | 9.66 uA | tt | met on the schematic, stage extracted |
-| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles (project) | at most 32 us | 22.0 us | 28.4 us | ss_cold | met on the schematic, stage extracted |
-| model rise time against the transistors | at most 15 % | 3.84 % | 4.40 % | ff_hot | met on the schematic, model against the extracted stage |
-| model rise, parameters from the blocks (project) | 5 to 12 us | 7.89 us | 9.62 us | ss_hot | met on the schematic, model |
+| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 28.9 us | ss_cold | met on the schematic, stage extracted |
+| rise at slew 01 (6 uA), 1 nF and 10 mA (`modes`, project) | 2 to 20 us | 3.78 us | 4.63 us | ss_hot | met on the schematic, stage extracted |
+| rise at slew 10 (2 uA) (`modes`, project) | 2 to 20 us | 11.24 us | 13.86 us | ss_hot | met on the schematic, stage extracted |
+| rise at slew 11 (1.6 uA) (`modes`, project) | 2 to 20 us | 14.30 us | 17.44 us | ss_hot | met on the schematic, stage extracted |
+| inrush above the load at each rate, 1 nF (`modes`, project) | at most 1.5 mA | 0.096 mA (slew 11) | 0.42 mA (slew 01) | ff_hot | met on the schematic, stage extracted |
+| inrush into the largest decoupling of each rate, 6, 3, 9 and 11 nF (`modes`, project) | at most 1.5 mA | 1.02 mA | 1.27 mA | ff_hot | met on the schematic, stage extracted |
+| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (`modes`, project) | at most 20, 48 and 60 us | 12.3, 32.8 and 40.8 us | 15.5, 42.0 and 52.8 us | ss_cold | met on the schematic, stage extracted |
+| discharge path while off, qod high (`modes`, project) | at most 500 ohm | 180 ohm | 282 ohm | ss_hot | met on the schematic, stage extracted |
+| VSW 5 us after a turn-off, qod high (`modes`, project) | at most 20 mV | 0.006 mV | 0.031 mV | ff_hot | met on the schematic, stage extracted |
+| VCORE kept on VSW 20 us after a turn-off, qod low (`modes`, project) | at least 90 % | 99.57 % | 99.51 % | ss_cold | met on the schematic, stage extracted |
+| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (`modes`, project) | at most 20 mV, 0 toggles | 0.12 mV, 0 | 1.38 mV, 0 | ff_hot | met on the schematic, stage extracted |
+| model rise time against the transistors, worst of the four rates | at most 15 % | 3.84 % | 4.87 % | ff_hot | met on the schematic, model against the extracted stage |
+| model rise at slew 00, parameters from the blocks (project) | 5 to 12 us | 7.82 us | 9.60 us | ss_hot | met on the schematic, model |
 | failed checks in the sequencer bench | 0 | 0 | 0 | Icarus | met |
 | unknown outputs after reset | 0 | 0 | 0 | Icarus | met |
 | routing and antenna violations | 0 | 0 | 0 | stock OpenROAD flow, sky130hd | met |
-| setup slack, slow and fast, 5 % derate | at least 0 ns | 9.70 ns | 9.35 ns | slow | met, routed, OpenRCX |
-| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.66 ns | 0.20 ns | fast | met, routed, OpenRCX |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 9.60 ns | 9.07 ns | slow | met, routed, OpenRCX |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.65 ns | 0.20 ns | fast | met, routed, OpenRCX |
 
-Six planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window), two iramp legs wired to itail in bias_mirror (model_rise_window, the model's own rise, 23.7 to 28.9 us), SETTLE one cycle short in the sequencer (logic_bench, 6 failed checks) and the sense unit entered at the array's length in oc_sense (oc_trip, a trip at 0.41 to 0.99 mA).
+Eight planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window, 2.34 to 2.81 us), iramp leg C wired to itail in bias_mirror (model_rise_window, the model's own rise, 11.7 to 14.4 us, outside its window at two corners), leg D of iramp switched by slew0 in place of its complement (rise_window, 3.78 to 4.63 us), SETTLE one cycle short in the sequencer (logic_bench, 11 failed checks), the slow rates' RAMP timeout typed as 64 cycles (logic_bench, 3 failed checks) and the sense unit entered at the array's length in oc_sense (oc_trip, a trip at 0.68 to 1.44 mA).
 
 The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on drawn leaves alone.
 
@@ -89,7 +99,7 @@ The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS:
 
 The picture is made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS, ramp_driver on the left and switch_array on the right. doc/corners.rst holds the runs outside the locked corners: the benches at thirteen crossings of process, supply, temperature and passives (all but top were run again with the trip and the off state), and mismatch of the ramp and of the two supply detectors. It also records two open findings at the crossings: the off-state current reaches 1.11 uA with VDD5 at 5.5 V and -40 °C, and at fs_hot_high the iq bench's DC start left the trip latch balanced, drawing 92.7 uA.
 
-Every row of the specification is built and met, so `signoff/pending` is empty. Both configurations end in SIGNOFF PASS.
+Every row of the specification is built and met, so `signoff/pending` is empty. All three configurations end in SIGNOFF PASS.
 
 ## Use
 
@@ -100,9 +110,9 @@ make        # netlists, layouts, the sequencer, the model, and every bench at th
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make test` is what .ci/run calls. From a clean clone with an empty HOME, .ci/run took 26 minutes (1,578 s) on a machine with 8 cores, of which the tetrail configuration's benches took 21 minutes and its four planted faults 5 minutes. signoff runs the benches side by side on the cores it finds.
+`make test` is what .ci/run calls. It runs the three configurations side by side (scripts/signoff_all.tcl), each into build/signoff/NAME, because signoff runs a configuration's corners side by side but its benches one after another, so tetrail's four corners alone would leave half of the cores idle. From a clean clone with an empty HOME, .ci/run took 42 minutes (2,530 s) on a machine with 8 cores, of which the tetrail configuration's benches took 32 minutes (1,894 s) and its six planted faults 10 minutes (629 s), with modes (8 minutes) and power_stage beside it. That is over the 30 minutes that CI aims at. The longest benches are top and top_fault, the sequencer in d_cosim over 278 and 385 us.
 
-Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The benches of signoff/modes.toml have not been run at the crossings. The rise at the crossings stays below the ss_hot figure at the default rate (doc/corners.rst), and the slower rates scale with it, but that is a ratio and not a run. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
 
 The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt and ss_hot, over 0.1 to 10 nF and 0 to 20 mA of load and writes doc/records/model_rise.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
