@@ -1,4 +1,4 @@
-* top_fault: the macro with its sequencer in d_cosim, a short in ON, recovery and a quick re-enable
+* top_fault: the macro with its sequencer in d_cosim, a short in ON, recovery, a quick re-enable and a ramp onto a charged rail
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
 

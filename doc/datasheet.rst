@@ -267,10 +267,11 @@ and the table gives values with margin at ff_hot.
 With ``qod`` high, the discharge device (8/0.5 um, gate ``dis5``) holds the
 idle rail at VSS. With ``qod`` low, it stays off and the domain's decoupling
 keeps its charge, so a short off period costs less energy at the next turn-on,
-and a domain can be measured while it floats. A ramp onto such a charged rail
-sees pg within microseconds of the bias returning, while the gate is still far
-below VSW plus a threshold, and RAMP's least time is what keeps the domain
-isolated until the header can carry the load. The ``top_fault`` bench runs that
+and a domain can be measured while it floats. On a ramp onto such a charged
+rail, pg can return as soon as the bias does, while the gate is still far below
+VSW plus a threshold, and RAMP's least time is what keeps the domain isolated
+until the header can carry the load. The bench checks the outcome (ON with the
+rail held and no fault), not the time at which pg returned. The ``top_fault`` bench runs that
 case (slew 10, qod low, a new request 20 us after a turn-off) into ON. The
 specification's off-rail rows (bounce while off, start-up) are judged with qod
 high.
