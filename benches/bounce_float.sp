@@ -16,7 +16,9 @@ vqod qod_in 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 cdomain VSW 0 1n
 
-.tran 10n 12u 5u
+* The time step is capped at 50 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 10n 12u 5u 50n
 .include measure/toggles.meas
 .include measure/rail.meas
 

@@ -13,7 +13,9 @@ von on_in 0 0
 
 cdomain VSW 0 1n
 
-.tran 10n 12u 5u
+* The time step is capped at 50 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 10n 12u 5u 50n
 .include measure/toggles.meas
 .include measure/rail.meas
 

@@ -16,7 +16,9 @@ vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
 
-.tran 10n 52u 45u
+* The time step is capped at 100 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 10n 52u 45u 100n
 .include measure/toggles.meas
 .save v(VSW)
 .meas tran vsw_pp pp v(VSW) from={tb} to={tb+2u}

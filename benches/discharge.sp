@@ -19,7 +19,9 @@ iprobe 0 VSW pwl(0 0 {t_probe} 0 {t_probe+10n} 100u {t_probe+5u} 100u {t_probe+5
 
 cdomain VSW 0 1n
 
-.tran 20n {t_low+w_on+21u}
+* The time step is capped at 100 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 20n {t_low+w_on+21u} 0 100n
 .include measure/discharge.meas
 
 .control

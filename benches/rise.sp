@@ -13,7 +13,9 @@ vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
 
-.tran 20n 40u
+* The time step is capped at 100 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 20n 40u 0 100n
 .include measure/rise.meas
 
 .control

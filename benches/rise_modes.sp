@@ -52,7 +52,9 @@ vbig11 big11 0 pwl(0 0 {b11-5u} 0 {b11-5u+1n} 1 {b11+v11+15u} 1 {b11+v11+15u+1n}
 sbig11 VSW big11_c big11 0 decoupling_switch
 cbig11 big11_c 0 {c11-1n}
 
-.tran 20n {b11+v11+5u}
+* The time step is capped at 100 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 20n {b11+v11+5u} 0 100n
 .include measure/modes.meas
 
 .control

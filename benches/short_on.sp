@@ -17,7 +17,9 @@ cdomain VSW 0 1n
 vshort short_s 0 pwl(0 0 {ts} 0 {ts+10n} 1)
 bshort VSW 0 i=v(VSW)*v(short_s)
 
-.tran 10n 34u
+* The time step is capped at 50 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 10n 34u 0 50n
 .include measure/short_on.meas
 
 .control

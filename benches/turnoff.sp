@@ -13,7 +13,9 @@ vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n
 
-.tran 2n 53u
+* The time step is capped at 50 ns, not at the print step: each fast edge here
+* is a source breakpoint or a transition that the error control refines.
+.tran 2n 53u 0 50n
 .include measure/turnoff.meas
 
 .control

@@ -53,6 +53,27 @@ proc extract::measures {text names} {
     return $found
 }
 
+# One ngspice run in batch: writes the deck to path, its log beside it as
+# .log, and returns the named measures. A failed run, an error line in the log
+# or a missing measure is a Tcl error. A singular matrix that gmin stepping gets
+# past is only a warning, and the kit's buffers at ss give one at the first
+# operating point, so it is not matched here.
+proc extract::ngspice {path deck names} {
+    write_text $path $deck
+    set log "[file rootname $path].log"
+    if {[catch {exec ngspice -b $path >& $log} message]} {
+        error "ngspice failed on [file tail $path]: $message"
+    }
+    set text [read_text $log]
+    if {[regexp -line {^.*([Ee]rror|[Ff]atal|[Tt]imestep too small|aborted).*$} $text bad]} {
+        error "[file tail $path]: $bad"
+    }
+    if {[catch {measures $text $names} values]} {
+        error "[file tail $path]: $values"
+    }
+    return $values
+}
+
 # header fit
 # Three gate voltages that pass the same saturated current at three source
 # voltages give the threshold at zero bias and the body factor, and the on

@@ -77,22 +77,8 @@ proc simulate {name body control names {osdi ""}} {
         append deck "pre_osdi $osdi\n"
     }
     append deck "set num_threads=1\n$control\n.endc\n.end\n"
-    set path [file join $dir $name.sp]
-    extract::write_text $path $deck
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $path >& $log} message]} {
-        puts stderr "model: ngspice failed on $name: $message"
-        exit 1
-    }
-    set text [extract::read_text $log]
-    # A singular matrix that gmin stepping gets past is only a warning, and
-    # the kit's buffers at ss give one at the first operating point.
-    if {[regexp -line {^.*([Ee]rror|[Ff]atal|[Tt]imestep too small|aborted).*$} $text bad]} {
-        puts stderr "model: $name: $bad"
-        exit 1
-    }
-    if {[catch {extract::measures $text $names} values]} {
-        puts stderr "model: $name: $values"
+    if {[catch {extract::ngspice [file join $dir $name.sp] $deck $names} values]} {
+        puts stderr "model: $values"
         exit 1
     }
     return $values
@@ -160,7 +146,7 @@ foreach fraction $fractions {
 
 # the rise bench at one rate
 set rise_body [bench_body [file join $root benches rise.sp]]
-if {![regexp -line {^\.tran \S+ ([0-9.]+)u$} $rise_body -> rise_stop_us]} {
+if {![regexp -line {^\.tran \S+ ([0-9.]+)u(?: 0 \S+)?$} $rise_body -> rise_stop_us]} {
     puts stderr "model: the rise bench has no .tran line in us"
     exit 1
 }
@@ -171,7 +157,7 @@ if {![regexp -line {^\.tran \S+ ([0-9.]+)u$} $rise_body -> rise_stop_us]} {
 proc rate_body {body rate} {
     global iramp rise_stop_us
     set stop [expr {min(200.0, $rise_stop_us * max(1.0, 3e-6 / $iramp($rate)))}]
-    regsub -line {^\.tran (\S+) \S+$} $body ".tran \\1 [format %.0f $stop]u" body
+    regsub -line {^\.tran (\S+) \S+( 0 \S+)?$} $body ".tran \\1 [format %.0f $stop]u\\2" body
 
     # rate bits at the corner's vdd, qod high
     set level(0) 0
@@ -278,7 +264,7 @@ cdomain VSW 0 1n
 .save v(gate) v(onb5)
 "
 set control "
-tran 5n 61u
+tran 5n 61u 0 50n
 meas tran gate_on_v find v(gate) at=59.9u
 let gate_half_v = gate_on_v / 2
 meas tran gate_half_s trig v(onb5) val=[expr {$vdd5 / 2.0}] rise=1 targ v(gate) val=\$&gate_half_v fall=last
@@ -340,4 +326,5 @@ foreach rate $rates {
 }
 puts [format "rise_transistors_us = %.4f" $transistors(00)]
 puts [format "rise_model_us = %.4f" $model(00)]
-puts [format "rise_error_pct = %.3f" [extract::worst_rise_error_pct $pairs]]
+puts [format "rise_error_pct = %.3f" [extract::rise_error_pct $model(00) $transistors(00)]]
+puts [format "rise_error_rates_pct = %.3f" [extract::worst_rise_error_pct $pairs]]

@@ -65,6 +65,95 @@ proc write_rows {path rows} {
     close $handle
 }
 
+# A plot deck is written from a bench deck, so that each circuit lives once:
+# the bench's title line and control block are replaced, its includes are made
+# relative to build/plot_decks (outside build/plots, which signoff empties
+# before it runs), and edits (a list of pattern and replacement
+# pairs, each of which must match once) change what the plot needs changed.
+set decks [file join build plot_decks]
+
+proc plot_deck {bench name title edits control} {
+    global root decks
+    set path [file join $root benches $bench.sp]
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set body "* $name: $title\n* written by plots/plots.tcl from benches/$bench.sp\n"
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.control\M} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside} {
+            if {[regexp {^\.endc\M} $line]} {
+                set inside 0
+            }
+            continue
+        }
+        if {[regexp {^\.end\M} $line]} {
+            continue
+        }
+        if {[regexp {^\.include\s+(\S+)$} $line -> file]} {
+            set line ".include ../../benches/$file"
+        }
+        append body $line \n
+    }
+    foreach {pattern replacement} $edits {
+        if {[regsub -all -line -- $pattern $body $replacement body] != 1} {
+            fail "benches/$bench.sp: '$pattern' does not match once"
+        }
+    }
+    append body ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n$control\n"
+    append body "* Quit here: in batch mode ngspice runs the deck again after this block, and\n"
+    append body "* that second pass fails the param measures and voids the run.\nquit\n.endc\n.end\n"
+    file mkdir $decks
+    set handle [open [file join $decks $name.sp] w]
+    puts -nonewline $handle $body
+    close $handle
+}
+
+proc write_decks {} {
+    plot_deck rise plot_rise "turn-on waveform of the switched rail and the header gate" \
+        {{^(\.include \S+/rise\.meas)$} "\\1\n.save v(xdut.gate)"} \
+        "run\nwrdata rise.txt v(VSW) v(xdut.gate)"
+    plot_deck pg plot_pg "power-good transfer with its hysteresis" \
+        {{^(\.include \S+/pg\.meas)$} "\\1\n.save v(VCORE)"} \
+        "run\nlet vsw_pct = 100*v(vsw)/v(VCORE)\nwrdata pg.txt vsw_pct v(pg)"
+    plot_deck oc_trip plot_trip "header current, gate and oc through the trip" \
+        {{^(\.include \S+/oc_trip\.meas)$} "\\1\n.save v(xdut.gate) v(load_ma)"} \
+        "run\nlet i_ma = abs(1000*i(vsense))\nwrdata trip.txt i_ma v(xdut.gate) v(oc) v(load_ma)"
+    # each rate in turn, the rise bench's measures taken out so that each rate
+    # prints its own rise once
+    plot_deck rise plot_rates "turn-on of the switched rail at each ramp rate" \
+        [list {^\.include \S+/default_modes\.inc$} "vslew0 slew0_in 0 0\nvslew1 slew1_in 0 0\nvqod qod_in vcore_src 0\n.csparam high=\{vdd\} low10=\{0.1*vdd\} high90=\{0.9*vdd\}" \
+            {^\.include \S+/rise\.meas\n} "" \
+            {^\.tran .*\n} ""] \
+        [join {
+            "foreach rate 00 01 10 11"
+            "  if $rate eq 01"
+            "    alter vslew0 dc = $&high"
+            "  end"
+            "  if $rate eq 10"
+            "    alter vslew0 dc = 0"
+            "    alter vslew1 dc = $&high"
+            "  end"
+            "  if $rate eq 11"
+            "    alter vslew0 dc = $&high"
+            "  end"
+            "  tran 20n 45u 0 100n"
+            "  meas tran t10 when v(VSW)=$&low10 rise=1"
+            "  meas tran t90 when v(VSW)=$&high90 rise=1"
+            "  let rise_us = (t90 - t10) * 1e6"
+            "  echo \"rise_{$rate}_us = $&rise_us\""
+            "  wrdata rate_{$rate}.txt v(VSW)"
+            "end"} \n]
+}
+
 proc figure {bench corner name} {
     global out
     if {[catch {stats::figure [file join $out spec $bench $corner run.log] $name} value]} {
@@ -108,8 +197,9 @@ proc corner_lines {pattern using dash {titles {}}} {
 proc transistor_plots {} {
     global corners out pictures stage_cells
 
-    set command [list signoff sim plots/plots.toml plot_rise plot_rates plot_pg iq \
-        --corner [join $corners ,] --samples 0 -j 3 --out $out]
+    write_decks
+    set command [list signoff sim plots/plots.toml plot_rise plot_rates plot_pg plot_trip iq \
+        --corner [join $corners ,] --samples 0 -j 4 --out $out]
     puts "running: $command"
     if {[catch {exec {*}$command 2>@1} output]} {
         puts $output
@@ -199,6 +289,36 @@ proc transistor_plots {} {
         "set label \"rising\" at [expr {$rise + 0.5}],0.8 left" \
         "set label \"falling\" at [expr {$fall - 0.5}],0.8 right" \
         "plot [join [corner_lines $out/pg_%s.dat 2:3 1 $titles] {, }]"] \n]
+
+    # overcurrent trip: the load ramps through the trip current, the latch turns
+    # the gate off and the header current falls to zero
+    set titles {}
+    foreach corner $corners {
+        set rows {}
+        foreach row [read_rows [file join $out spec plot_trip $corner trip.txt] 5 {time i_ma v(xdut.gate) v(oc) v(load_ma)}] {
+            lassign $row time current gate oc
+            lappend rows [list [expr {$time * 1e6}] $current $gate $oc]
+        }
+        write_rows [file join $out trip_$corner.dat] $rows
+        dict set titles $corner [format "%s, trips at %.1f mA" $corner [figure plot_trip $corner trip_ma]]
+    }
+    set lines [concat \
+        {{NaN with lines lw 1.5 dt 1 lc rgb "#606060" title "header current"}} \
+        {{NaN with lines lw 1.5 dt 2 lc rgb "#606060" title "gate"}} \
+        [corner_lines $out/trip_%s.dat 1:2 1 $titles] \
+        [string map {"using 1:3" "using 1:3 axes x1y2"} [corner_lines $out/trip_%s.dat 1:3 2]]]
+    gnuplot trip [join [list \
+        "set title \"Overcurrent trip, load ramped at 2 mA/us from 10 mA at 25 us\\n$stage, signoff sim plot_trip, $where\"" \
+        "set xlabel \"time (us)\"" \
+        "set ylabel \"header current (mA)\"" \
+        "set y2label \"gate (V)\"" \
+        "set xrange \[20:70\]" \
+        "set yrange \[-60:140\]" \
+        "set ytics 0,20,100" \
+        "set y2range \[0:12\]" \
+        "set y2tics 0,1,6" \
+        "set key top left" \
+        "plot [join $lines {, }]"] \n]
 
     # quiescent current
     set rows {}

@@ -2,7 +2,7 @@
 # and keeps signoff's table and each bench's figures in build/crossings.
 # With the argument "table" it only writes the figures again from the last run.
 set config crossings/crossings.toml
-set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top oc_trip short_on short_start top_fault block_level_shifter}
+set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top oc_trip short_on short_start top_fault rise_modes discharge bounce_float block_level_shifter}
 set out build/crossings
 set table_only [expr {[lindex $argv 0] eq "table"}]
 set cores [expr {[string is integer -strict [lindex $argv 0]] ? [lindex $argv 0] : 6}]
@@ -55,6 +55,12 @@ set columns {
     iq_off_every_corner uA iq_off ramp_least us gate oc_trip mA trip
     short_on us short_on short_start_peak mA start_peak short_start_off us start_off
     top_fault {} fault_ok
+    rise_rate_01 us rise_01 rise_rate_10 us rise_10 rise_rate_11 us rise_11
+    inrush_rate_00 mA inrush_6nf_00 inrush_rate_01 mA inrush_3nf_01
+    inrush_rate_10 mA inrush_9nf_10 inrush_rate_11 mA inrush_11nf_11
+    ramp_least_11 us gate_11 discharge_on mV discharge_rail
+    discharge_resistance ohm discharge_r discharge_off V float_rail
+    discharge_off_bounce_rail mV float_bounce
 }
 set handle [open [file join $out runs spec values.csv]]
 gets $handle

@@ -1,8 +1,7 @@
 # Runs every bench of the macro's configurations at the typical corner and
 # prints the tables that signoff leaves.
 set runs {
-    signoff/tetrail.toml {drop rise turnoff pg bounce_on bounce_off leak iq top startup oc_trip short_on short_start top_fault model logic flow}
-    signoff/modes.toml {rise_modes discharge bounce_float}
+    signoff/tetrail.toml {drop rise turnoff pg bounce_on bounce_off leak iq top startup oc_trip short_on short_start top_fault rise_modes discharge bounce_float model logic flow}
 }
 
 foreach {config benches} $runs {
