@@ -50,13 +50,43 @@ set the passives against the transistors.
 Results
 -------
 
+The rate and discharge benches (rise_modes, discharge and bounce_float) were
+run at the thirteen crossings on a clean clone of f3e3a39 with ``signoff sim
+crossings/crossings.toml rise_modes discharge bounce_float --corner ...
+--samples 0`` (schematic leaves, stage extracted). Every one of their rows held
+at every crossing:
+
+=============== ======== ======== ======== ========================== ======== ======== ======== ==========
+Crossing        slew 01  slew 10  slew 11  inrush at the rated        gate at  qod high qod low  bounce,
+                rise us  rise us  rise us  decoupling, 00/01/10/11 mA slew 11  ohm      V        qod low mV
+=============== ======== ======== ======== ========================== ======== ======== ======== ==========
+fs_cold_low     3.46     10.27    13.06    1.16 1.15 1.17 1.12        38.4     191      1.612    0.13
+fs_cold_high    4.14     12.30    15.64    1.18 1.18 1.19 1.14        47.8     179      1.971    0.14
+fs_hot_low      3.55     10.61    13.34    1.13 1.13 1.13 1.10        38.5     279      1.612    0.17
+fs_hot_high     4.23     12.65    15.92    1.15 1.15 1.16 1.12        47.8     254      1.971    0.18
+sf_cold_low     3.45     10.26    13.08    1.16 1.15 1.17 1.12        39.1     181      1.613    0.13
+sf_cold_high    4.13     12.29    15.67    1.18 1.18 1.19 1.14        48.5     171      1.971    0.14
+sf_hot_low      3.53     10.59    13.36    1.13 1.13 1.13 1.10        39.1     262      1.612    2.76
+sf_hot_high     4.22     12.64    15.95    1.15 1.15 1.16 1.12        48.6     241      1.971    3.18
+fs_contention   3.46     10.26    13.05    1.16 1.15 1.17 1.12        48.8     179      1.612    0.14
+ss_cold_drive   4.14     12.31    15.66    1.18 1.18 1.19 1.14        37.6     192      1.972    0.13
+ff_hot_low      3.22     9.64     12.17    1.24 1.24 1.25 1.21        36.1     259      1.612    1.20
+ss_hot_rc_low   3.85     11.52    14.49    1.27 1.27 1.27 1.24        34.7     282      1.972    0.34
+ff_hot_rc_high  4.62     13.83    17.45    1.05 1.05 1.06 1.02        52.4     238      1.971    1.37
+=============== ======== ======== ======== ========================== ======== ======== ======== ==========
+
+The slowest rise is 17.45 us at slew 11 at ff_hot_rc_high, where high-sheet
+MIM makes C_ramp large, 12.8 % below 20 us and inside the 18 us that design
+review finding P4 asks for. The inrush at the rated decoupling (6, 3, 9 and
+11 nF) is highest at ss_hot_rc_low, 1.27 mA against 1.5 mA, the gate's climb
+at slew 11 takes at most 52.4 us against RAMP's 60 cycles, and the discharge
+path stays at or under 282 ohm.
+
 The figures below predate the ramp rates, the output discharge select and the
-trip comparator's wider built-in offset (30 % in place of 15 %), and the
-crossings have not been run since. The benches of signoff/modes.toml are not
-part of crossings/crossings.toml, so no rate or discharge bench has run at a
-crossing. At the locked corners those changes moved the default rate's rise by
-under 1 % and the drop not at all (``signoff run``), but the trip current rose
-by about 9 mA.
+trip comparator's wider built-in offset (30 % in place of 15 %), and the other
+benches have not been run at the crossings since. At the locked corners those
+changes moved the default rate's rise by under 1 % and the drop not at all
+(``signoff run``), but the trip current rose by about 9 mA.
 
 The crossings were run again once the overcurrent trip and the low-power off
 state were in, with switch_array and ramp_driver from their extracted layouts

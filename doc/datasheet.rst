@@ -181,12 +181,12 @@ trips it.
 ==================================== ========================= ======= ======= ======= ===== ===========
 Parameter                            Condition                 Min     Typ     Max     Unit  Source
 ==================================== ========================= ======= ======= ======= ===== ===========
-Trip current                         load ramped at 2 mA/us    62.3    62.3    68.1    mA    extracted
-Trip current under mismatch          20 samples, tt, ss_cold   51.4            85.5    mA    extracted
-Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.030   0.031   0.035   us    extracted
-Short in ON, peak header current     before the trip acts      724     836     891     mA    extracted
-Short at turn-on, peak               1 ohm before on rises     55.1    73.2    83.9    mA    extracted
-Short at turn-on, off time           from the peak to 100 uA   0.0056  0.0059  0.0071  us    extracted
+Trip current                         load ramped at 2 mA/us    62.3    62.3    68.1    mA    schematic
+Trip current under mismatch          20 samples, tt, ss_cold   51.4            85.5    mA    schematic
+Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.030   0.031   0.035   us    schematic
+Short in ON, peak header current     before the trip acts      724     836     891     mA    schematic
+Short at turn-on, peak               1 ohm before on rises     55.1    73.2    83.9    mA    schematic
+Short at turn-on, off time           from the peak to 100 uA   0.0056  0.0059  0.0071  us    schematic
 ==================================== ========================= ======= ======= ======= ===== ===========
 
 The project's limits are a trip of 25 to 100 mA at every corner and in every
@@ -217,8 +217,8 @@ and guard the start-up.
 =============================== ========================== ======== ======== ======== ===== ===========
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
-Current while off               both supplies, no load     0.44     0.68     0.96     uA    extracted
-Current while on                both supplies, no load     8.81     9.66     10.76    uA    extracted
+Current while off               both supplies, no load     0.44     0.68     0.96     uA    schematic
+Current while on                both supplies, no load     8.81     9.66     10.76    uA    schematic
 =============================== ========================== ======== ======== ======== ===== ===========
 
 The project's limits are at most 1 uA off and at most 10 uA on, both at tt,
@@ -251,18 +251,22 @@ least 10 % to spare.
 slew  Ramp current Rise into 1 nF, min, tt, max   Inrush into 1 nF, min to max   Largest decoupling and   Least RAMP Timeout
                                                                                  its inrush, min to max   time
 ===== ============ ============================== ============================== ======================== ========== ========
-00    3 uA         7.53, 7.67, 9.26 us            0.178 to 0.214 mA              6 nF, 1.05 to 1.27 mA    32 cycles  64 cycles
-01    6 uA         3.78, 3.84, 4.63 us            0.352 to 0.424 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
+00    3 uA         7.53, 7.67, 9.26 us            0.178 to 0.218 mA              6 nF, 1.05 to 1.27 mA    32 cycles  64 cycles
+01    6 uA         3.78, 3.84, 4.64 us            0.353 to 0.424 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
 10    2 uA         11.24, 11.47, 13.86 us         0.120 to 0.145 mA              9 nF, 1.05 to 1.27 mA    48 cycles  128 cycles
 11    1.6 uA       14.30, 14.50, 17.44 us         0.096 to 0.115 mA              11 nF, 1.02 to 1.23 mA   60 cycles  128 cycles
 ===== ============ ============================== ============================== ======================== ========== ========
 
-The slowest rise is slew 11 at ss_hot, 12.8 % below the 20 us limit, and the
-gate's climb takes longest at ss_cold: 28.9, 15.5, 42.0 and 52.8 us for slew 00
-to 11 (``rise_modes`` bench, figures gate_XX_us, and ``drop`` for slew 00).
-The inrush grows with the decoupling, so the largest decoupling that keeps
-within the specification's 1.5 mA is about 16 % lower at ff_hot than at tt,
-and the table gives values with margin at ff_hot.
+The figures are from the ``rise_modes`` bench in the .ci/run of f3e3a39
+(schematic, stage extracted), rows rise_rate_01 to rise_rate_11 (2 to 20 us),
+rise_window_01 to rise_window_11 (each rate's own window, at most 18 us for the
+two slow rates) and inrush_rate_00 to inrush_rate_11. The slowest rise is
+slew 11 at ss_hot, 12.8 % below the 20 us limit, and the gate's climb takes
+longest at ss_cold: 28.9, 15.5, 41.9 and 52.8 us for slew 00 to 11 (figures
+gate_XX_us, and ``drop`` for slew 00). The inrush grows with the decoupling,
+so the largest decoupling that keeps within the specification's 1.5 mA is
+about 10 % lower at ff_hot than at tt (model records below), and the table
+gives values with margin at ff_hot.
 
 With ``qod`` high, the discharge device (8/0.5 um, gate ``dis5``) holds the
 idle rail at VSS. With ``qod`` low, it stays off and the domain's decoupling
@@ -279,45 +283,49 @@ high.
 =============================== ============================ ======== ======== ======== ===== ===========
 Parameter                       Condition                    Min      Typ      Max      Unit  Source
 =============================== ============================ ======== ======== ======== ===== ===========
-Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   extracted
-VSW 5 us after turn-off         qod high, 1 nF, no load      0.006    0.006    0.031    mV    extracted
-VSW kept 20 us after turn-off   qod low, 1 nF, no load       99.5     99.5     99.6     %     extracted
-VSW under 300 mVpp bounce, off  qod low, rail empty          0.125    0.125    1.38     mV    extracted
+Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   schematic
+VSW 5 us after turn-off         qod high, 1 nF, no load      0.006    0.006    0.031    mV    schematic
+VSW 20 us after turn-off        qod low, 1 nF, no load       1.61     1.79     1.97     V     schematic
+VSW under 300 mVpp bounce, off  qod low, rail empty          0.125    0.125    1.38     mV    schematic
 =============================== ============================ ======== ======== ======== ===== ===========
 
-The project's limits are at most 500 ohm, at most 20 mV after 5 us, at least
-90 % kept, and at most 20 mV with no pg or driver toggle under bounce, at
+The project's limits are at most 500 ohm (row discharge_resistance), at most
+20 mV after 5 us (discharge_on), at least 1.5 V after 20 us with qod low
+(discharge_off, 99.5 % of VCORE or more), and at most 20 mV with no pg or
+driver toggle under bounce (discharge_off_bounce_rail, _pg and _driver), at
 every corner.
 
 Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over tt, ss_cold, ss_hot and ff_hot, and typical
-is tt. "Extracted" means the stage (switch_array and ramp_driver) from its
-extracted layout with the other blocks, oc_sense among them, as schematics,
-from ``signoff run signoff/tetrail.toml``, which labels these rows "met on the
-schematic". Power-good figures come from 20 mismatch samples at
-each corner of the same run.
+is tt. "Schematic" is signoff's label for the rows of ``signoff run
+signoff/tetrail.toml``, "met on the schematic": the stage (switch_array and
+ramp_driver) is simulated from its extracted layout and the other blocks,
+oc_sense among them, from their schematics. "Model bench" figures are read by
+the model bench from block runs at the same corner. Power-good figures come
+from 20 mismatch samples at each corner of the same run.
 
 =============================== ========================== ======== ======== ======== ===== ===========
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
-Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    extracted
-Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.53     7.67     9.26     us    extracted
-Current above the load          during the rise, 1 nF      0.178    0.195    0.214    mA    extracted
-Turn-off, to under 100 uA       from on falling            0.017    0.017    0.021    us    extracted
+Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    schematic
+Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.53     7.67     9.26     us    schematic
+Current above the load          during the rise, 1 nF      0.178    0.195    0.218    mA    schematic
+Turn-off, to under 100 uA       from on falling            0.017    0.017    0.021    us    schematic
 Power-good rising threshold     share of VCORE             91.1     91.1     92.4     %     schematic
                                                                     to 92.3
 Power-good hysteresis           on VSW                     47.7     52.1     73.6     mV    schematic
                                                                     to 66.2
-Off-state leakage into VSW      VSW at 0 V                 0.000001 0.0016   0.118    uA    extracted
-Quiescent current, off or on    both supplies, no load     8.81     9.66     10.76    uA    extracted
-VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.106    0.109    0.141    mV    extracted
-pg or driver toggles, bounce    on and off                 0        0        0              extracted
-VSW while supplies come up      off, either order          0.58     0.79     9.64     mV    extracted
+Off-state leakage into VSW      VSW at 0 V                 0.000001 0.0016   0.118    uA    schematic
+Quiescent current, off or on    both supplies, no load     8.81     9.66     10.76    uA    schematic
+VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.106    0.109    0.141    mV    schematic
+pg or driver toggles, bounce    on and off                 0        0        0              schematic
+VSW while supplies come up      off, either order          0.58     0.79     9.64     mV    schematic
 Header on resistance            full gate drive, 10 mA     0.545    0.757    1.273    ohm   model bench
 Rail metal, pins to header      kit metal at the corner    0.290    0.328    0.453    ohm   model bench
-Model rise against transistors  1 nF and 10 mA, worst rate 3.84     4.13     4.87     %     model
+Model rise against transistors  1 nF and 10 mA, slew 00    3.76     4.05     4.32     %     model
+The same, worst of four rates   1 nF and 10 mA             3.81     4.12     4.87     %     model
 =============================== ========================== ======== ======== ======== ===== ===========
 
 The specification's limits are a drop of at most 40 mV (25 mV stretch), a rise
@@ -358,6 +366,12 @@ a little slower than the gate does.
 
 Turn-on at each of the four ramp rates at tt, into 1 nF and 10 mA.
 
+.. image:: plots/trip.png
+
+The overcurrent trip at the four corners. The load ramps at 2 mA/us from
+10 mA, and once the header carries the trip current the latch pulls the gate
+(dashed) down within tens of nanoseconds and the current falls to zero.
+
 .. image:: plots/drop.png
 
 On-state drop against load current from the model, whose header and rail
@@ -377,9 +391,11 @@ The specification bounds the larger of the two sums at tt. With the bias gated
 off, the off state draws 0.68 uA at tt, nearly all of it from VDD5 (see Off
 state).
 
-The curves are made by ``make plots``, which runs ``signoff sim`` on
-plots/plots.toml for the transistor curves and ``make records`` for the model
-curve. It needs gnuplot (Debian's gnuplot-nox).
+The curves are made by ``make plots``, which writes each plot deck from its
+bench deck (the rise, pg and oc_trip benches, with a control block that writes
+the waveforms), runs ``signoff sim`` on plots/plots.toml for the transistor
+curves (schematic, stage extracted, as in the sign-off run) and ``make
+records`` for the model curve. It needs gnuplot (Debian's gnuplot-nox).
 
 Model records
 -------------
@@ -391,10 +407,11 @@ corner. It has the macro's pins, so ``slew0`` and ``slew1`` choose its ramp
 current, ``qod`` its discharge, and a smooth latch on an internal state turns
 its gate off and raises ``oc`` above the trip current. Against the transistor
 rise bench its rise time is within 3.8 to 4.9 % at every rate and
-corner (``signoff run``, row model_rise, the worst of the four rates).
-``make records`` uses it at the default rate for the sweeps that are too long
-for CI. doc/records/model_rise.txt and doc/records/model_drop.txt hold the
-results. At tt the rise stays at 7.96 to 8.08 us from 0.1 to 10 nF and from 0
+corner (.ci/run of f3e3a39, row model_rise at slew 00 and row
+model_rise_rates over the four rates).
+``make records`` uses it for the sweeps that are too long for CI.
+doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and
+doc/records/model_drop.txt hold the results. At tt the rise stays at 7.96 to 8.08 us from 0.1 to 10 nF and from 0
 to 20 mA, because the ramp and not the load sets it. The current above the
 load grows with the decoupling:
 
@@ -406,6 +423,23 @@ Decoupling   Inrush above load
 4.7 nF       0.88 mA
 10 nF        1.87 mA
 ============ =================
+
+At each rate the inrush into the domain's decoupling, with 10 mA drawn, reaches
+the specification's 1.5 mA at these decouplings (doc/records/model_inrush_rates.txt,
+model with parameters from the model bench at tt and ff_hot, interpolated
+between the 1 nF steps):
+
+===== ============ ============= ========================
+slew  tt           ff_hot        Rated in the table above
+===== ============ ============= ========================
+00    8.0 nF       7.3 nF        6 nF
+01    4.0 nF       3.7 nF        3 nF
+10    12.0 nF      11.0 nF       9 nF
+11    15.2 nF      13.9 nF       11 nF
+===== ============ ============= ========================
+
+The transistors give 1.27, 1.26, 1.27 and 1.23 mA at the rated decoupling at
+ff_hot, where the model gives 1.23, 1.23, 1.23 and 1.19 mA.
 
 Power-good under mismatch
 -------------------------
@@ -489,8 +523,9 @@ Where the figures come from
 ---------------------------
 
 Every transistor figure comes from ``signoff run signoff/tetrail.toml`` at tt,
-ss_cold, ss_hot and ff_hot, and those of the ramp rates and the discharge select
-from ``signoff run signoff/modes.toml``, which runs the same netlists beside it.
+ss_cold, ss_hot and ff_hot, the ramp rates and the discharge select among them.
+"Schematic" in a Source column is signoff's label for those rows, "met on the
+schematic", which it prints while any leaf in a deck is a schematic.
 switch_array and ramp_driver are simulated from their extracted layouts
 (capacitance only, with the rail straps as kit metal resistors computed from the
 drawn straps). level_shifter, bias_mirror and pg_comparator are schematics with

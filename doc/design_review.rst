@@ -174,8 +174,10 @@ the row of P5 says that its work is not built yet.
      - medium
      - Rates of 3, 6, 2 and 1.6 uA, each held to 2 to 20 us at every
        corner.
-     - ``rise_modes`` bench, rows rise_slew_00 to rise_slew_11 (the slowest,
-       slew 11 at ss_hot, is 17.4 us)
+     - ``rise_modes`` bench, rows rise_rate_01 to rise_rate_11 (2 to 20 us)
+       and rise_window_01 to rise_window_11, which hold the two slow rates
+       to at most 18 us at every corner (the slowest, slew 11 at ss_hot, is
+       17.4 us); the same bench at the thirteen crossings (doc/corners.rst)
    * - P5
      - Once the macro's rails are drawn and extracted for capacitance only, the
        drop and trip rows would run on ideal metal.

@@ -282,3 +282,27 @@ and no sample trips at turn-on, and the nominal trip is 62.3 mA at tt, 68.1 mA
 at ss_cold, 66.1 mA at ss_hot and 67.3 mA at ff_hot (``signoff sim`` of
 oc_trip, stage extracted). The short at turn-on peaks 84 mA at ff_hot against
 150 mA.
+
+CI over 30 minutes: the print step held the time step
+-----------------------------------------------------
+
+With the rate and discharge benches added, .ci/run took 42 minutes on 8 cores
+(2,530 s), of which 32 minutes were tetrail's benches. ngspice holds its time
+step under the smaller of the print step and a fiftieth of the run unless a
+largest step is given, so the turnoff bench (print step 2 ns over 53 us) took
+383 s at tt for a 17 ns event, and the 20 ns print step of most decks did the
+same over tens of microseconds in which nothing moves. The top and top_fault
+benches took 570 and 660 s at tt, most of it in the clock's cell buffer: a
+transistor buffer switching twice a microsecond made the error control take
+fine steps over the whole macro at every edge. Each deck now gives a largest
+step (50 or 100 ns), since every fast edge in them is a source breakpoint or
+an error-controlled transition, and the clock reaches the d_cosim bridge from
+its source directly (benches/sequencer.inc). At tt the figures moved by under
+0.1 % except two that are sub-millivolt or sub-milliampere peaks (the discharge
+bench's empty rail, 6.4 to 6.6 uV, and the rise_modes inrush into 1 nF at slew
+00 and 10, up by 3 to 4 %), and the top benches' every measure matched. turnoff
+took 8 s, top 134 s and top_fault 170 s (scratch runs of the CI decks with only
+the step changed, then ``signoff sim`` at tt). startup and short_start keep
+their steps, because their figures are peaks that a larger step lowered
+(startup's pg peak by 10 % at 200 ns). .ci/run on a clean clone of f3e3a39
+then took 19 minutes (1,139 s).

@@ -40,14 +40,14 @@ Pins, the power-up and power-down sequence with its timing, the electrical chara
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` (the specification's rows with the trip and off-state rows) and `signoff run signoff/modes.toml` (the ramp rates and the discharge select) at the four corners tt, ss_cold, ss_hot and ff_hot, which both end in SIGNOFF PASS. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror, pg_comparator and oc_sense are still schematic netlists from xschem with junction areas and estimated wire loads, and so are the rail routes from the stage to the macro pins. While any of them is a schematic, signoff prints every row of the macro as "met on the schematic", even a row whose figure is set by the extracted stage, and the table below keeps that label with the extracted part beside it. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
+The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot (the specification's rows with the project's trip, off-state, ramp-rate and discharge rows), which ends in SIGNOFF PASS, in the .ci/run of commit f3e3a39 on a clean clone. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror, pg_comparator and oc_sense are still schematic netlists from xschem with junction areas, and the wires between leaves and the rail routes from the stage to the macro pins are estimated. While any of them is a schematic, signoff prints every row of the macro as "met on the schematic", even a row whose figure is set by the extracted stage, and the table below keeps that label with the extracted part beside it. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
 | drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met on the schematic, stage extracted |
 | drop of the power stage alone (`signoff run signoff/power_stage.toml`) | at most 40 mV | 6.4 mV | 14.2 mV | ss_hot | met, extracted |
-| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.6 us | 9.3 us | ss_hot | met on the schematic, stage extracted |
-| inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met on the schematic, stage extracted |
+| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.5 us | 9.3 us | ss_hot | met on the schematic, stage extracted |
+| inrush above the load | at most 1.5 mA | 0.18 mA | 0.22 mA | ff_hot | met on the schematic, stage extracted |
 | turn-off to under 100 uA | at most 1 us | 0.017 us | 0.021 us | ss_hot | met on the schematic, stage extracted |
 | pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.4 % | ss_cold, sample 15 | met on the schematic |
 | pg hysteresis on VSW | at least 20 mV | 73.6 mV | 47.7 mV | ss_cold, sample 7 | met on the schematic |
@@ -67,25 +67,25 @@ The macro's figures come from `signoff run signoff/tetrail.toml` (the specificat
 | current while off, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.96 uA at ss_cold | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
 | current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.8 uA (ss_hot) | 9.66 uA | tt | met on the schematic, stage extracted |
 | on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 28.9 us | ss_cold | met on the schematic, stage extracted |
-| rise at slew 01 (6 uA), 1 nF and 10 mA (`modes`, project) | 2 to 20 us | 3.78 us | 4.63 us | ss_hot | met on the schematic, stage extracted |
-| rise at slew 10 (2 uA) (`modes`, project) | 2 to 20 us | 11.24 us | 13.86 us | ss_hot | met on the schematic, stage extracted |
-| rise at slew 11 (1.6 uA) (`modes`, project) | 2 to 20 us | 14.30 us | 17.44 us | ss_hot | met on the schematic, stage extracted |
-| inrush above the load at each rate, 1 nF (`modes`, project) | at most 1.5 mA | 0.096 mA (slew 11) | 0.42 mA (slew 01) | ff_hot | met on the schematic, stage extracted |
-| inrush into the largest decoupling of each rate, 6, 3, 9 and 11 nF (`modes`, project) | at most 1.5 mA | 1.02 mA | 1.27 mA | ff_hot | met on the schematic, stage extracted |
-| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (`modes`, project) | at most 20, 48 and 60 us | 12.3, 32.8 and 40.8 us | 15.5, 42.0 and 52.8 us | ss_cold | met on the schematic, stage extracted |
-| discharge path while off, qod high (`modes`, project) | at most 500 ohm | 180 ohm | 282 ohm | ss_hot | met on the schematic, stage extracted |
-| VSW 5 us after a turn-off, qod high (`modes`, project) | at most 20 mV | 0.006 mV | 0.031 mV | ff_hot | met on the schematic, stage extracted |
-| VCORE kept on VSW 20 us after a turn-off, qod low (`modes`, project) | at least 90 % | 99.57 % | 99.51 % | ss_cold | met on the schematic, stage extracted |
-| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (`modes`, project) | at most 20 mV, 0 toggles | 0.12 mV, 0 | 1.38 mV, 0 | ff_hot | met on the schematic, stage extracted |
-| model rise time against the transistors, worst of the four rates | at most 15 % | 3.84 % | 4.87 % | ff_hot | met on the schematic, model against the extracted stage |
-| model rise at slew 00, parameters from the blocks (project) | 5 to 12 us | 7.82 us | 9.60 us | ss_hot | met on the schematic, model |
+| rise at slew 01 (6 uA), 1 nF and 10 mA (project) | 2 to 20 us (window 2.5 to 6) | 3.78 us | 4.64 us | ss_hot | met on the schematic, stage extracted |
+| rise at slew 10 (2 uA) (project) | 2 to 20 us (window 7.5 to 18) | 11.24 us | 13.86 us | ss_hot | met on the schematic, stage extracted |
+| rise at slew 11 (1.6 uA) (project) | 2 to 20 us (window 9.4 to 18) | 14.30 us | 17.44 us | ss_hot | met on the schematic, stage extracted |
+| inrush above the load into the largest decoupling of each rate, 6, 3, 9 and 11 nF at slew 00, 01, 10 and 11 (project) | at most 1.5 mA | 1.02 mA | 1.27 mA | ff_hot | met on the schematic, stage extracted |
+| inrush above the load at slew 01, 10 and 11, 1 nF (project) | at most 1.5 mA | 0.096 mA (slew 11) | 0.42 mA (slew 01) | ff_hot | met on the schematic, stage extracted |
+| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (project) | at most 20, 48 and 60 us | 12.3, 32.8 and 40.8 us | 15.5, 41.9 and 52.8 us | ss_cold | met on the schematic, stage extracted |
+| VSW 5 us after a turn-off, qod high (project) | at most 20 mV | 0.006 mV | 0.031 mV | ff_hot | met on the schematic, stage extracted |
+| discharge path while off, qod high (project) | at most 500 ohm | 180 ohm | 282 ohm | ss_hot | met on the schematic, stage extracted |
+| VSW 20 us after a turn-off, qod low (project) | at least 1.5 V | 1.97 V | 1.61 V | ss_cold | met on the schematic, stage extracted |
+| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (project) | at most 20 mV, 0 toggles | 0.12 mV, 0 | 1.38 mV, 0 | ff_hot | met on the schematic, stage extracted |
+| model rise time against the transistors, slew 00 | at most 15 % | 3.76 % | 4.32 % | ff_hot | met on the schematic, model against the extracted stage |
+| model rise time against the transistors, worst of the four rates (project) | at most 15 % | 3.81 % | 4.87 % | ff_hot | met on the schematic, model against the extracted stage |
 | failed checks in the sequencer bench | 0 | 0 | 0 | Icarus | met |
 | unknown outputs after reset | 0 | 0 | 0 | Icarus | met |
 | routing and antenna violations | 0 | 0 | 0 | stock OpenROAD flow, sky130hd | met |
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 9.60 ns | 9.07 ns | slow | met, routed, OpenRCX |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.65 ns | 0.20 ns | fast | met, routed, OpenRCX |
 
-Eight planted faults are caught in the runs above: a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window, 2.34 to 2.81 us), iramp leg C wired to itail in bias_mirror (model_rise_window, the model's own rise, 11.7 to 14.4 us, outside its window at two corners), leg D of iramp switched by slew0 in place of its complement (rise_window, 3.78 to 4.63 us), SETTLE one cycle short in the sequencer (logic_bench, 11 failed checks), the slow rates' RAMP timeout typed as 64 cycles (logic_bench, 3 failed checks) and the sense unit entered at the array's length in oc_sense (oc_trip, a trip at 0.68 to 1.44 mA).
+Eight planted faults are caught in the runs above (.ci/run of f3e3a39): a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window, 2.34 to 2.81 us), iramp leg C wired to itail in bias_mirror (model_rise_window, the model's own rise, 11.7 to 14.4 us, outside its window at two corners), leg D of iramp switched by slew0 in place of its complement (rise_window, 3.78 to 4.63 us), SETTLE one cycle short in the sequencer (logic_bench, 11 failed checks), the slow rates' RAMP timeout typed as 64 cycles (logic_bench, 3 failed checks) and the sense unit entered at the array's length in oc_sense (oc_trip, a trip at 0.62 to 1.44 mA).
 
 The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on drawn leaves alone.
 
@@ -110,11 +110,11 @@ make        # netlists, layouts, the sequencer, the model, and every bench at th
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make test` is what .ci/run calls. It runs the three configurations side by side (scripts/signoff_all.tcl), each into build/signoff/NAME, because signoff runs a configuration's corners side by side but its benches one after another, so tetrail's four corners alone would leave half of the cores idle. From a clean clone with an empty HOME, .ci/run took 42 minutes (2,530 s) on a machine with 8 cores, of which the tetrail configuration's benches took 32 minutes (1,894 s) and its six planted faults 10 minutes (629 s), with modes (8 minutes) and power_stage beside it. That is over the 30 minutes that CI aims at. The longest benches are top and top_fault, the sequencer in d_cosim over 278 and 385 us.
+`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of f3e3a39 with an empty HOME, .ci/run took 19 minutes (1,139 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (716 s) and its six planted faults 7 minutes (417 s), with power_stage beside it. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault (134 and 170 s at tt).
 
-Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The benches of signoff/modes.toml have not been run at the crossings. The rise at the crossings stays below the ss_hot figure at the default rate (doc/corners.rst), and the slower rates scale with it, but that is a ratio and not a run. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds; the other benches were last run at the crossings before the rates were added. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
 
-The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt and ss_hot, over 0.1 to 10 nF and 0 to 20 mA of load and writes doc/records/model_rise.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
+The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt, ss_hot and ff_hot, over 0.1 to 10 nF and 0 to 20 mA of load, and over 1 to 16 nF at each ramp rate, and writes doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` writes its decks from the bench decks (build/plot_decks) and draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
 The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem and Magic with the sky130A kit under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` and `signoff/power_stage.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
 
