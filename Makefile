@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator oc_sense
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN    := switch_array ramp_driver
+DRAWN    := $(LEAVES)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 RTL      := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -29,17 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 # each drawn leaf is a Magic script that writes its own GDS
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
-# the drawn stage as a small picture for the docs
-picture: doc/power_stage.png
+# the drawn stage and each other leaf as small pictures for the docs
+PICTURES := doc/power_stage.png $(filter-out doc/switch_array.png doc/ramp_driver.png,$(DRAWN:%=doc/%.png))
 
-doc/power_stage.png: $(LAYOUTS) layout/picture.tcl
+picture: $(PICTURES)
+
+$(PICTURES) &: $(LAYOUTS) layout/picture.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl </dev/null
-	@test -s $@
+	@for picture in $(PICTURES); do test -s $$picture || exit 1; done
 
 rtl: build/rtl/sequencer.vvp
 

@@ -6,6 +6,9 @@ vcore vcore_dc 0 {vdd}
 vbounce vcore_src vcore_dc pwl(0 0 0.5n 0.15 9.5n 0.15 10.5n -0.15 19.5n -0.15 20n 0) td={tb} r=0
 .include rig.inc
 viref_en iref_en 0 1
+* The rail starts empty from a DC operating point. A VDD5 power-up with qod low
+* leaves 48 mV (tt) to 91 mV (ff_hot) on the floating rail, and this bench
+* judges only what the bounce adds to an empty one.
 vdd5 VDD5 0 {vdd5}
 
 * The rail starts empty with qod high, then floats from 1 us.

@@ -7,7 +7,8 @@ vbounce vcore_src vcore_dc pwl(0 0 0.5n 0.15 9.5n 0.15 10.5n -0.15 19.5n -0.15 2
 .include rig.inc
 .include default_modes.inc
 viref_en iref_en 0 1
-vdd5 VDD5 0 {vdd5}
+* VDD5 ramps from 0 V, so the off state is the one a power-up leaves
+vdd5 VDD5 0 pwl(0 0 2u {vdd5})
 
 von on_in 0 0
 

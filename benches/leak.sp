@@ -3,7 +3,8 @@
 .include rig.inc
 .include default_modes.inc
 viref_en iref_en 0 1
-vdd5 VDD5 0 {vdd5}
+* VDD5 ramps from 0 V, so the off state is the one a power-up leaves
+vdd5 VDD5 0 pwl(0 0 2u {vdd5})
 
 vcore vcore_src 0 {vdd}
 von on_in 0 0

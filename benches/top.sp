@@ -2,7 +2,8 @@
 .param vdd=1.8 vdd5=5 iref=1u
 .include rig.inc
 
-vdd5 VDD5 0 {vdd5}
+* VDD5 ramps from 0 V, so the trip latch starts as a power-up leaves it
+vdd5 VDD5 0 pwl(0 0 2u {vdd5})
 vcore vcore_src 0 {vdd}
 
 * Cases: enable and disable, a one-cycle disable from ON, and a request with

@@ -463,16 +463,50 @@ Layout
 
 .. image:: power_stage.png
 
-The power stage is drawn in Magic Tcl (layout/switch_array.tcl and
-layout/ramp_driver.tcl), ramp_driver on the left and switch_array on the right.
-The header is 80 units of 40/0.5 um as four rows of 80 fingers, 3,931 um²,
-and ramp_driver with its six MIM units of C_ramp is 6,933 um². Both pass
-KLayout's and Magic's DRC with no errors and match their schematics in netgen
-(``signoff run signoff/power_stage.toml``). The level shifter, the bias mirror,
-the comparator and the routes from the stage to the macro pins are not drawn
-yet. The sequencer goes through the stock OpenROAD flow on sky130hd
-(flow/config.mk). It synthesises to 29 flip-flops and about 1,485 um² of cells,
-and is placed and routed on a 70 by 70 um die.
+Every leaf is drawn by its own Magic Tcl script in layout/, with the kit's
+device generators and straight wires. The power stage is ramp_driver on the
+left and switch_array on the right. The header is 80 units of 40/0.5 um as four
+rows of 80 fingers, and ramp_driver carries C_ramp as six MIM units. Each leaf
+passes KLayout's and Magic's DRC with no errors and matches its schematic in
+netgen, in a configuration of its own (signoff/NAME.toml, the stage's two
+leaves in signoff/power_stage.toml), with one row on the leaf alone at the four
+corners.
+
+============== =================== ======== ========================================================
+Leaf           Size                Area     Matching
+============== =================== ======== ========================================================
+switch_array   71.3 by 55.0 um     3,931    interleaved drain and source straps fed from both ends
+ramp_driver    95.5 by 72.6 um     6,933    C_ramp as a 3 by 2 array of MIM units
+level_shifter  100.0 by 29.5 um    2,950    each of the four latches mirrored about its own axis
+bias_mirror    106.7 by 65.2 um    6,954    mirror legs interdigitated in one row with end dummies,
+                                            cascodes in a row of their own, the reference in the middle
+pg_comparator  97.9 by 101.2 um    9,908    42 divider units in one common-centroid row with a dummy
+                                            at each end, pair and loads as cross-coupled quads
+oc_sense       88.0 by 32.4 um     2,868    comparator pair and loads as cross-coupled quads, the
+                                            sense unit on the west edge that faces the array
+============== =================== ======== ========================================================
+
+Areas are in um², as signoff reports them (``CELL.area_um2``). The leaves'
+rows are the level shifter's delay from ``on`` to ``on5`` (at most 50 ns), the
+bias mirror's iramp over IREF (within 5 % of 3), the comparator's rising
+threshold (85 to 95 % of VCORE) and the header current at which oc_sense's
+latch sets with the drawn array as the header (25 to 100 mA). The macro's
+configuration simulates every leaf from its extraction (capacitance only),
+and the kit's cells in the benches from the kit's own layout.
+
+.. image:: level_shifter.png
+
+.. image:: bias_mirror.png
+
+.. image:: pg_comparator.png
+
+.. image:: oc_sense.png
+
+The leaves are not yet placed together: the nets between them, the rails from
+the macro pins to the stage and their wire loads are estimated in
+spice/tetrail.spice. The sequencer goes through the stock OpenROAD flow on
+sky130hd (flow/config.mk). It synthesises to 29 flip-flops and about
+1,485 um² of cells, and is placed and routed on a 70 by 70 um die.
 
 Changes from the 65 nm switch
 -----------------------------

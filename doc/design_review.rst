@@ -6,8 +6,10 @@ calculation only. The first review (R1 to R10) was applied to the plan before an
 design work. The cases of the second review (S1 to S3) were checked against the
 built circuits and the sequencer. The overcurrent trip, the low-power off state,
 the ramp rates and the drawing of the whole macro had a review of their own (P1
-to P5) before they were designed. Each row names the run that covers it, and
-the row of P5 says that its work is not built yet.
+to P5) before they were designed, and so did the drawing of the leaves and the
+off state of oc_sense (L1 to L3). F1 and F2 are slips in drawing the power
+stage, planted as faults. Each row names the run that covers it, and the rows
+of P5 and L2 say that their work is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +119,14 @@ the row of P5 says that its work is not built yet.
      - ``logic`` bench case disable_across_pg: a one-cycle disable from five
        cycles before to five after pg rises, at eight phases of clk, 88 runs,
        each ending in ON with no fault (tb/sequencer_tb.sv)
-   * - L1
+   * - F1
      - In layout/switch_array.tcl the loop that stacks met3, via2 and via3 from
        the vd straps to each row's drain bus starts one row late, so the drains
        of 20 units float.
      - high
      - Planted as tests/faults/strap_via_row_missing.patch.
      - ``signoff run signoff/power_stage.toml``, LVS fails on switch_array
-   * - L2
+   * - F2
      - Once the array is drawn, the rows simulate its extraction, so a header
        entered with 8 units in the schematic moves no figure.
      - medium
@@ -188,6 +190,40 @@ the row of P5 says that its work is not built yet.
      - Not built yet. The macro's rails are not drawn, and spice/tetrail.spice
        still carries them as estimated res_generic_m3 and res_generic_m4
        straps.
+   * - L1
+     - A leaf row on the array's V_DS at which the trip latch sets cannot
+       hold one window at every corner, because that V_DS moves from about
+       27 mV at ff_hot to 64 mV at ss_hot with the array's resistance.
+     - high
+     - The leaf row is the header current at which the latch sets, 25 to
+       100 mA, with the drawn switch_array as the header in the leaf's bench
+       and both leaves listed in the configuration.
+     - ``signoff run signoff/oc_sense.toml``, row oc_sense_trip
+       (benches/leaf_oc_sense.sp)
+   * - L2
+     - Once assembled, the nets between leaves, the rails and the spacing
+       between neighbouring leaves exist only in the macro cell, which no
+       leaf configuration sees.
+     - high
+     - The assembly writes a flattened copy of the macro with its own
+       configuration, and the inter-leaf loads are computed from the drawn
+       nets.
+     - Not built yet. The macro is not assembled, and spice/tetrail.spice
+       still carries the inter-leaf wire loads and the rail routes as
+       estimates.
+   * - L3
+     - VCORE first and VDD5 ramping over 1 ms: a trip latch that settles
+       tripped at power-up makes FAULT report ``fault_oc`` for a domain that
+       never drew current, and a DC start cannot define a latch that holds a
+       trip through OFF.
+     - medium
+     - The latch is shown to power up untripped in both supply orders with
+       10 us and 1 ms VDD5 ramps, and the benches that judge the off state
+       or the latch start from a VDD5 ramp.
+     - ``powerup_trip`` bench, row powerup_trip (at every corner, and with
+       six mismatch samples at tt in a separate run); ``iq`` bench, rows
+       iq_off_powerup and iq_off_powerup_every_corner; ``top_fault`` bench,
+       figure oc_start inside fault_ok
 
 The crossings of ``make crossings`` (fs and sf at both temperatures with both
 supplies high and both low, ss cold with the least gate drive, ff hot with both

@@ -306,3 +306,101 @@ the step changed, then ``signoff sim`` at tt). startup and short_start keep
 their steps, because their figures are peaks that a larger step lowered
 (startup's pg peak by 10 % at 200 ns). .ci/run on a clean clone of f3e3a39
 then took 19 minutes (1,139 s).
+
+oc_sense drew microamperes after power-up while off
+---------------------------------------------------
+
+After VDD5 powered up from 0 V with VCORE present and ``on`` low, the trip
+comparator's output ``cmp_out`` was left floating while its tail was off. It
+sat where the power-up left it, and the second-stage NMOS M10, whose gate it
+is, conducted against M14, which holds the second stage at no trip while off.
+With the iq bench now starting from a VDD5 ramp (off window 20 to 45 us after
+VDD5 settles), the macro drew 5.18 uA at tt and 9.17 uA at ss_cold while off
+(``signoff sim`` of iq, schematic leaves). The old bench started from a DC
+operating point with VDD5 present, which put ``cmp_out`` at VSS, and read
+0.68 uA. An NMOS M39 (0.42/0.5, gate ``onb5``) now holds ``cmp_out`` at VSS
+while off, and the same runs read 0.68 and 0.96 uA.
+
+The trip latch and a DC start
+-----------------------------
+
+A latch that holds a trip through OFF has two DC solutions while ``on`` is low,
+so the benches' DC start decided its state, and at fs_hot_high left it balanced
+(above). The benches that judge the off state or the latch now ramp VDD5 from
+0 V: iq, leak, bounce_off, top and top_fault (whose fault_ok now also needs
+``oc`` low from power-up to the short). bounce_float keeps a DC start, because
+a VDD5 power-up with qod low leaves 48 mV (tt) to 91 mV (ff_hot) on the
+floating rail, and that bench judges what bounce adds to an empty rail. The
+trip benches (oc_trip, short_on, short_start) keep theirs, because the latch is
+reset at the start of every on period and they judge it only after that.
+
+The new powerup_trip bench first ran all four power-ups (both supply orders,
+VDD5 in 10 us and in 1 ms) in one deck with a largest step of 1 us. It read
+the latch untripped at the four corners and at sf_cold_high and sf_hot_low, but
+four of six mismatch samples at tt read it tripped in the VDD5-first case with
+the 10 us ramp. Rerun with the step capped at 10 to 100 ns, the same samples
+stay untripped, and the saved nodes show why: in one 21 ns step after a 216 ns
+one, ngspice moved ``tripped`` and ``untripped`` from 0 and 3.88 V to 1.93 and
+2.07 V, the latch's balanced point, with nothing else in the circuit moving,
+and the latch then fell to the tripped side. The latch sizes were kept. The
+10 us ramps now run in their own deck with the step capped at 100 ns over
+60 us, and the 1 ms ramps in a second deck with 1 us steps, in which VDD5
+moves 5 mV a step (rows powerup_trip and powerup_trip_slow).
+
+oc_sense on its extracted layout
+--------------------------------
+
+The trip comparator's loads were drawn as a cross-coupled quad of halves, M8
+(1/10) as two 0.5/10 and M9 (1.3/10) as two 0.65/10, which LVS accepts because
+it merges parallel devices. Narrow devices carry less current per width, and
+at the same gate voltage 0.65 against 0.5 carries only 1.11 (tt) and 1.07
+(ff_hot) times the current, where 1.3 against 1.0 carries 1.32 and 1.30
+(scratch operating points with the kit's models). Most of the built-in offset
+towards no trip was gone, and with every leaf extracted the model bench's
+transistor rise at slew 10 at ff_hot tripped at turn-on, with the gate at
+0.45 V (``signoff run``). The schematic now has the halves itself (M8a, M8b,
+M9a, M9b), and the M9 halves are 0.75/10, which carry 1.27 (ff_hot) to
+1.38 (ss_cold) times the M8 halves' current. A first try at 0.8 matched the
+whole devices at tt but gave more offset at ss_cold.
+
+Extracted, oc_sense then tripped at 69 to 85 mA without mismatch, against 62
+to 68 mA on the schematic, and two of 20 mismatch samples at ss_cold reached
+103.5 and 105.6 mA against the 100 mA limit. About 4 mA of it is the
+comparator's delay on the 2 mA/us ramp (74 mA at ss_cold on a 0.5 mA/us ramp
+in the leaf bench, 79 mA at 2 mA/us), and the rest comes with the drawn
+parasitics. I_s is now smaller: M2, the isense diode, is 0.7/5 in place of
+0.5/5, so each 0.5/5 sense-current unit carries 5/7 of isense (I_s about
+0.24 uA). A first step to 0.6/5 left ss_cold at 51 to 97 mA. With 0.7/5 the
+trip is 56 to 70 mA without mismatch and 43 to 92 mA over 20 samples at tt and
+at ss_cold.
+
+Twenty mismatch samples at ff_hot, which the trip rows do not judge, showed one
+more: sample 8 tripped at turn-on. When the bias starts, the comparator first
+swings towards a trip until its diode side has charged, and on the extracted
+layout that took until about 6.6 us, while ``armed`` reached the set stack's
+threshold at 6.5 us. M36, which charges the arming capacitor C5, is now 0.7 um
+wide in place of 1 um, so the latch is armed about 1 us later. All 20 ff_hot
+samples then trip at 45.5 to 72.9 mA. The later arming costs the short at
+turn-on 14 mA of peak current (98 mA at ss_hot against 150 mA), and a short in
+ON is now off within 0.27 us (ss_cold) against 0.035 us on the schematic,
+against the 1 us limit.
+
+While the extracted trip was examined, the trip measure itself read 42 mA for a
+latch that set at 85 mA: it took the header current where ``oc`` crossed half
+of VCORE, and the header turns off within the same 10 ns step in which ``oc``
+rises, so the value read lay between the current before and after the trip.
+The measure now reads the programmed load current at that instant, which is
+linear in time (benches/measure/oc_trip.meas).
+
+Rules met while drawing the leaves
+----------------------------------
+
+No device size changed for a design rule. The scripts needed these, each
+written beside its place in layout/: n-tap bars inside bias_mirror, whose
+mirror drains were more than 15 um from a well tap (LU.3); one thick-oxide
+marker over the whole of bias_mirror and of oc_sense, because markers drawn
+device by device left gaps under 0.7 um (hvi.2a); separate wells 2.2 um apart
+for the two PMOS of bias_mirror whose bodies sit on their sources (nwell.8);
+level-shifter guard rings kept 0.7 um apart, because 5 V tip implants of
+neighbouring rings would otherwise sit 0.68 um apart (hvntm.2); and MIM units
+moved to keep 1.34 um from other plates and risers (capm.11).

@@ -1,8 +1,10 @@
-# power_stage.png: ramp_driver and switch_array side by side, plotted by Magic in batch
+# Layout pictures for the docs, plotted by Magic in batch: the power stage with
+# ramp_driver and switch_array side by side, and each other leaf alone
 
 set scratch build/scratch_picture
-set picture doc/power_stage.png
 set width 1000
+set leaf_width 500
+set leaves {level_shifter bias_mirror pg_comparator oc_sense}
 set margin 20
 set gap 4.0
 
@@ -26,7 +28,6 @@ set palette {
 }
 
 file mkdir $scratch
-file delete $picture
 
 # Plot styles
 # Under the null display Magic loads no colour map, so the kit's plot section (which borrows the
@@ -66,8 +67,9 @@ tech load $scratch/picture.tech -noprompt
 # View cell
 units internal
 snap internal
-gds read build/layout/ramp_driver.gds
-gds read build/layout/switch_array.gds
+foreach cell [concat ramp_driver switch_array $leaves] {
+    gds read build/layout/$cell.gds
+}
 
 proc outline {cell} {
     load $cell
@@ -101,43 +103,52 @@ box 0 0 0 0
 getcell ramp_driver
 box $x $y $x $y
 getcell switch_array
-select top cell
-expand
 
-# Plot
-set pnm $scratch/power_stage.pnm
-file delete $pnm
-plot pnm $pnm [expr {$width - 2 * $margin}]
-
-# PNM to PNG
-set file [open $pnm rb]
-set data [read $file]
-close $file
-regexp {^P6\s+(\d+)\s+(\d+)\s+255\s} $data header columns rows
-set offset [string length $header]
-set stride [expr {3 * $columns}]
-set pad [string repeat \xff [expr {3 * $margin}]]
-set blank \x00[string repeat \xff [expr {$stride + 6 * $margin}]]
-
-set raw [string repeat $blank $margin]
-for {set row 0} {$row < $rows} {incr row} {
-    set first [expr {$offset + $row * $stride}]
-    append raw \x00 $pad [string range $data $first [expr {$first + $stride - 1}]] $pad
-}
-append raw [string repeat $blank $margin]
-
+# Plot the cell in the layout window, pad it with a white margin and write
+# it as an uncompressed-filter PNG
 proc chunk {type body} {
     set crc [zlib crc32 $type$body]
     return [binary format I [string length $body]]$type$body[binary format I $crc]
 }
 
-set png \x89PNG\r\n\x1a\n
-append png [chunk IHDR [binary format IIccccc [expr {$columns + 2 * $margin}] [expr {$rows + 2 * $margin}] 8 2 0 0 0]]
-append png [chunk IDAT [zlib compress $raw 9]]
-append png [chunk IEND ""]
-set file [open $picture wb]
-puts -nonewline $file $png
-close $file
-puts "wrote $picture, [expr {$columns + 2 * $margin}] x [expr {$rows + 2 * $margin}]"
+proc write_picture {cell picture width} {
+    global scratch margin
+    load $cell
+    select top cell
+    expand
+    set pnm $scratch/$cell.pnm
+    file delete $pnm $picture
+    plot pnm $pnm [expr {$width - 2 * $margin}]
+
+    set file [open $pnm rb]
+    set data [read $file]
+    close $file
+    regexp {^P6\s+(\d+)\s+(\d+)\s+255\s} $data header columns rows
+    set offset [string length $header]
+    set stride [expr {3 * $columns}]
+    set pad [string repeat \xff [expr {3 * $margin}]]
+    set blank \x00[string repeat \xff [expr {$stride + 6 * $margin}]]
+
+    set raw [string repeat $blank $margin]
+    for {set row 0} {$row < $rows} {incr row} {
+        set first [expr {$offset + $row * $stride}]
+        append raw \x00 $pad [string range $data $first [expr {$first + $stride - 1}]] $pad
+    }
+    append raw [string repeat $blank $margin]
+
+    set png \x89PNG\r\n\x1a\n
+    append png [chunk IHDR [binary format IIccccc [expr {$columns + 2 * $margin}] [expr {$rows + 2 * $margin}] 8 2 0 0 0]]
+    append png [chunk IDAT [zlib compress $raw 9]]
+    append png [chunk IEND ""]
+    set file [open $picture wb]
+    puts -nonewline $file $png
+    close $file
+    puts "wrote $picture, [expr {$columns + 2 * $margin}] x [expr {$rows + 2 * $margin}]"
+}
+
+write_picture power_stage doc/power_stage.png $width
+foreach cell $leaves {
+    write_picture $cell doc/$cell.png $leaf_width
+}
 
 quit -noprompt

@@ -1,9 +1,6 @@
 # ramp_driver: gate driver of the header switch, with its 10 pF ramp capacitor
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/draw.tcl
 
 # Generate a kit device and move its centre to (x, y). Box values are in 5 nm units.
 proc device {name type x y args} {
@@ -14,16 +11,6 @@ proc device {name type x y args} {
     move e [expr {round($x * 200) - ($x1 + $x2) / 2}]
     move n [expr {round($y * 200) - ($y1 + $y2) / 2}]
     select clear
-}
-
-# Pads are 0.5 um square, so that a lone metal3 pad meets the 0.24 um2 minimum area
-proc stack {x y low high} {
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {

@@ -1,5 +1,7 @@
 # switch_array: NMOS header of 80 nfet_g5v0d10v5 units, drawn for Magic in batch
 
+source layout/draw.tcl
+
 # rail straps, also read by the power_stage model
 set vd_layer metal4
 set vs_layer metal3
@@ -33,16 +35,6 @@ set pair_pitch [expr {2 * ($row_pitch + 0.115 + $tap_gap) + $tap_width}]   ;# 0.
 set ring_inner_x [expr {$array_half_x + 2.3}]   ;# dummy poly and gate vias
 set ring_inner_y [expr {$pairs * $pair_pitch / 2.0 - $tap_width / 2.0}]
 set spine_width 1.2
-
-# paint on the 5 nm grid
-proc rect {layer x1 y1 x2 y2} {
-    set coords {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend coords [format %.3fum [expr {round($value * 200) / 200.0}]]
-    }
-    box values {*}$coords
-    paint $layer
-}
 
 proc inset {layer x1 y1 x2 y2 margin} {
     rect $layer [expr {$x1 + $margin}] [expr {$y1 + $margin}] \

@@ -2,7 +2,7 @@
 # and keeps signoff's table and each bench's figures in build/crossings.
 # With the argument "table" it only writes the figures again from the last run.
 set config crossings/crossings.toml
-set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top oc_trip short_on short_start top_fault rise_modes discharge bounce_float block_level_shifter}
+set benches {drop rise turnoff pg_nominal bounce_on bounce_off leak iq startup top oc_trip short_on short_start top_fault rise_modes discharge bounce_float powerup_trip powerup_trip_slow block_level_shifter}
 set out build/crossings
 set table_only [expr {[lindex $argv 0] eq "table"}]
 set cores [expr {[string is integer -strict [lindex $argv 0]] ? [lindex $argv 0] : 6}]
@@ -61,6 +61,8 @@ set columns {
     ramp_least_11 us gate_11 discharge_on mV discharge_rail
     discharge_resistance ohm discharge_r discharge_off V float_rail
     discharge_off_bounce_rail mV float_bounce
+    iq_off_powerup_every_corner uA iq_powerup powerup_trip % trip_powerup
+    powerup_trip_slow % trip_powerup_slow
 }
 set handle [open [file join $out runs spec values.csv]]
 gets $handle

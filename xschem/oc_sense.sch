@@ -24,18 +24,18 @@ C {lab_pin.sym} 180 -150 0 0 {name=l2 lab=gate}
 C {lab_pin.sym} 220 -120 0 1 {name=l3 lab=sense}
 C {lab_pin.sym} 220 -150 0 1 {name=l4 lab=VSS}
 T {0.42/6.5 against the array's 80 x 40/0.5, 1:99,000 drawn, so I_s sets the trip} 270 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M2 W=0.5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M2 W=0.7 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=isense}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=isense}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-T {isense diode, small gates that settle within the bias start} 270 -10 0 0 0.2 0.2 {}
+T {isense diode, small gates that settle within the bias start, 0.7 wide so that each unit below carries 5/7 of isense} 270 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 150 0 0 {name=M3 W=0.5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} 180 150 0 0 {name=l10 lab=isense}
 C {lab_pin.sym} 220 180 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 220 150 0 1 {name=l12 lab=VSS}
-T {I_s is two units of M2, about 0.34 uA} 270 140 0 0 0.2 0.2 {}
+T {I_s is two units of 0.5/5 against the 0.7/5 diode, about 0.24 uA} 270 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=M4 W=0.5 L=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l13 lab=sense}
 C {lab_pin.sym} 180 300 0 0 {name=l14 lab=isense}
@@ -48,6 +48,12 @@ C {lab_pin.sym} 180 450 0 0 {name=l18 lab=onb5}
 C {lab_pin.sym} 220 480 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 450 0 1 {name=l20 lab=VSS}
 T {clamps the sense source to VSS while off, so every ramp starts with equal inputs} 270 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 600 0 0 {name=M39 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l163 lab=cmp_out}
+C {lab_pin.sym} 180 600 0 0 {name=l164 lab=onb5}
+C {lab_pin.sym} 220 630 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l166 lab=VSS}
+T {holds the first stage's output at VSS while the tail is off, or M10 conducts against M14} 270 590 0 0 0.2 0.2 {}
 T {trip comparator} 1140 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -150 0 0 {name=M6 W=6 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l21 lab=itrip}
@@ -61,18 +67,30 @@ C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=vs}
 C {lab_pin.sym} 1220 30 0 1 {name=l27 lab=cmp_out}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 lab=VDD5}
 T {matches M6, on the array source} 1270 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 150 0 0 {name=M8 W=1 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 150 0 0 {name=M8a W=0.5 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l29 lab=cmp_diode}
 C {lab_pin.sym} 1180 150 0 0 {name=l30 lab=cmp_diode}
 C {lab_pin.sym} 1220 180 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 150 0 1 {name=l32 lab=VSS}
-T {load diode, long so that its mismatch counts little} 1270 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=M9 W=1.3 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {load diode, long so that its mismatch counts little, one half of a quad with M8b} 1270 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=M9a W=0.75 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l33 lab=cmp_out}
 C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=cmp_diode}
 C {lab_pin.sym} 1220 330 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l36 lab=VSS}
-T {30 % wider than M8, so equal inputs read no trip with every mismatch draw} 1270 290 0 0 0.2 0.2 {}
+T {0.75 against M8a's 0.5 carries 1.27 (ff_hot) to 1.38 (ss_cold) times its current, as 1.3 against 1.0 did (narrow devices carry less per width), so equal inputs read no trip} 1270 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 150 0 0 {name=M8b W=0.5 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 720 120 0 1 {name=l167 lab=cmp_diode}
+C {lab_pin.sym} 680 150 0 0 {name=l168 lab=cmp_diode}
+C {lab_pin.sym} 720 180 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 720 150 0 1 {name=l170 lab=VSS}
+T {second half of the load diode} 770 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=M9b W=0.75 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 720 270 0 1 {name=l171 lab=cmp_out}
+C {lab_pin.sym} 680 300 0 0 {name=l172 lab=cmp_diode}
+C {lab_pin.sym} 720 330 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 720 300 0 1 {name=l174 lab=VSS}
+T {second half of the output load} 770 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 450 0 0 {name=M10 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 1 {name=l37 lab=second}
 C {lab_pin.sym} 1180 450 0 0 {name=l38 lab=cmp_out}
@@ -116,12 +134,12 @@ C {lab_pin.sym} 1220 1380 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 1350 0 1 {name=l64 lab=VSS}
 T {as M15} 1270 1340 0 0 0.2 0.2 {}
 T {arming delay} 2140 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -150 0 0 {name=M36 W=1 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -150 0 0 {name=M36 W=0.7 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -180 0 1 {name=l65 lab=VDD5}
 C {lab_pin.sym} 2180 -150 0 0 {name=l66 lab=second_bias}
 C {lab_pin.sym} 2220 -120 0 1 {name=l67 lab=armed}
 C {lab_pin.sym} 2220 -150 0 1 {name=l68 lab=VDD5}
-T {copy of M11 charges C5, so the latch is armed only after the second stage is biased} 2270 -160 0 0 0.2 0.2 {}
+T {narrower than M11, so C5 charges after the second stage is biased and the comparator has left its start-up swing towards a trip} 2270 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 0 0 0 {name=M37 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l69 lab=armed}
 C {lab_pin.sym} 2180 0 0 0 {name=l70 lab=onb5}
@@ -131,7 +149,7 @@ T {empties C5 while off} 2270 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 150 0 0 {name=C5 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2200 120 0 1 {name=l73 lab=armed}
 C {lab_pin.sym} 2200 180 0 1 {name=l74 lab=VSS}
-T {about 2 us from bias to armed, before the gate reaches the header threshold} 2270 140 0 0 0.2 0.2 {}
+T {about 3 to 4 us from bias to armed, before the gate reaches the header threshold} 2270 140 0 0 0.2 0.2 {}
 T {trip latch} 3140 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -150 0 0 {name=M17 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 -180 0 1 {name=l75 lab=VDD5}

@@ -1,13 +1,15 @@
-* iq: 6 uA off (VDD5 5, VCORE 1) against 4 uA on, load excluded
+* iq: 2 uA off after power-up, 4 uA on (VDD5 3, VCORE 1 above the 10 mA load)
+* and 6 uA off after the on period (VDD5 5, VCORE 1)
 * expect iq_ua 6 0.001
 * expect iq_off_ua 6 0.001
 * expect iq_on_ua 4 0.001
-i5 0 n5 pwl(0 5u 20u 5u 50u 3u)
+* expect iq_off_powerup_ua 2 0.001
+i5 0 n5 pwl(0 1.5u 58u 1.5u 60u 3u 122u 3u 124u 5u)
 vdd5 n5 0 0
-ic 0 nc pwl(0 1u 20u 1u 50u 10.001m)
+ic 0 nc pwl(0 0.5u 58u 0.5u 60u 10.001m 122u 10.001m 124u 1u)
 vsense nc 0 0
-il 0 nl pwl(0 0 20u 0 50u 10m)
+il 0 nl pwl(0 0 58u 0 60u 10m 122u 10m 124u 0)
 vload nl 0 0
-.tran 100n 80u
+.tran 100n 160u
 .include ../../benches/measure/iq.meas
 .end

@@ -25,12 +25,12 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 
 | Block | Kind | File |
 |---|---|---|
-| level_shifter | xschem leaf, the on latch, the three mode latches (slew and qod) and the discharge gate | xschem/level_shifter.sch |
-| bias_mirror | xschem leaf, with the four switched legs of the ramp current | xschem/bias_mirror.sch |
+| level_shifter | xschem leaf, drawn, the on latch, the three mode latches (slew and qod) and the discharge gate | xschem/level_shifter.sch, layout/level_shifter.tcl |
+| bias_mirror | xschem leaf, drawn, with the four switched legs of the ramp current | xschem/bias_mirror.sch, layout/bias_mirror.tcl |
 | ramp_driver | xschem leaf, drawn | xschem/ramp_driver.sch, layout/ramp_driver.tcl |
 | switch_array | xschem leaf, drawn | xschem/switch_array.sch, layout/switch_array.tcl |
-| pg_comparator | xschem leaf | xschem/pg_comparator.sch |
-| oc_sense | xschem leaf, sense unit, trip comparator, trip latch and driver gating | xschem/oc_sense.sch |
+| pg_comparator | xschem leaf, drawn | xschem/pg_comparator.sch, layout/pg_comparator.tcl |
+| oc_sense | xschem leaf, drawn, sense unit, trip comparator, trip latch and driver gating | xschem/oc_sense.sch, layout/oc_sense.tcl |
 | power_stage | SPICE, ramp driver and header with their rail straps | spice/power_stage.spice |
 | tetrail | SPICE, the analog macro, with oc_sense on the stage's drain and source straps | spice/tetrail.spice |
 | sequencer | SystemVerilog, run in ngspice's d_cosim through rtl/sequencer_cosim.sv | rtl/sequencer.sv |
