@@ -10,8 +10,10 @@ vdd5_five_first supply5_five_first 0 pwl(0 0 10u 0 1.01m {vdd5})
 vcore_five_first core_five_first 0 pwl(0 0 1.03m 0 1.04m {vdd})
 xfive_first supply5_five_first core_five_first oc_five_first powerup_case
 
-* VDD5 moves 5 mV in a 1 us step here, and nothing else switches
-.tran 100n 1.1m 0 1u
+* With a step of 1 us, ngspice took the latch to its balanced point in one
+* step at ff_hot_rc_high, as it did on the 10 us ramp, so the step is capped at
+* 100 ns here too.
+.tran 100n 1.1m 0 100n
 .include measure/powerup_trip.meas
 
 .control

@@ -163,18 +163,11 @@ The trip sits at 51.0 to 64.5 mA (without mismatch), a short in ON is off within
 against the project's 150 mA. The gate reaches 0.5 V from VDD5 within 28.1 us
 at every crossing, against RAMP's 32 cycles.
 
-Two findings are left open. The off-state current exceeds the project's 1 uA
-(set at tt) at the crossings with VDD5 at 5.5 V and -40 °C, 1.11 uA at most.
-Which of the blocks that stay biased while off carries the extra current was
-not looked at.
-At fs_hot_high the iq bench read 92.7 uA while off. The bench starts from a DC
-operating point with VDD5 already up, and there the trip latch of oc_sense sat
-at its balanced point (``tripped`` at 2.67 V), with both of its weak inverters
-conducting, for the whole off window. The same deck run to 16 us in place of
-80 us started untripped and read 0.60 uA. A noiseless transient never leaves a
-balanced latch, while a real one falls to a side within nanoseconds, but the
-latch has no state forced when VDD5 is already present at the start, and it
-should get one.
+Two findings were left open by that run. The off-state current exceeded the
+project's 1 uA (set at tt) at the crossings with VDD5 at 5.5 V and -40 °C,
+1.11 uA at most, and at fs_hot_high the iq bench, which then started from a DC
+operating point with VDD5 already up, found the trip latch balanced and read
+92.7 uA while off.
 
 The level shifter's block bench gives these figures on the same crossings
 (schematic). The worst contention case is fs_contention, where ``on5`` still
@@ -201,6 +194,45 @@ ff_hot_rc_high  2.68     1.22     0.395       0.025
 The detector column is the time from VCORE falling through half its level to
 ``on5`` falling, and the last column the highest ``on5`` while VDD5 comes up
 before VCORE.
+
+Off state and power-up with every leaf drawn
+--------------------------------------------
+
+Once every leaf was drawn, the iq bench started from a VDD5 ramp, and the
+trip latch got its power-up benches, these three benches were run at the
+thirteen crossings with ``signoff sim crossings/crossings.toml iq
+powerup_trip powerup_trip_slow --corner ... --samples 0`` (every leaf and the
+kit's cells from their layouts; powerup_trip_slow again with its step capped
+at 100 ns, doc/failures.rst). The other benches were not run again at the
+crossings.
+
+=============== ============== ============= ======== ================ ================
+Crossing        off after      off after an  on uA    oc at power-up,  oc at power-up,
+                power-up uA    on period uA           10 us, % VCORE   1 ms, % VCORE
+=============== ============== ============= ======== ================ ================
+fs_cold_low     0.73           0.74          9.55     11.7             8.4
+fs_cold_high    1.12           1.13          11.2     10.3             7.9
+fs_hot_low      0.49           0.50          8.37     12.0             3.0
+fs_hot_high     0.75           0.75          9.65     10.7             2.7
+sf_cold_low     0.66           0.66          9.77     9.7              4.7
+sf_cold_high    1.03           1.04          11.5     8.1              4.0
+sf_hot_low      0.70           0.70          8.52     3.5              1.1
+sf_hot_high     0.99           0.99          9.80     3.0              1.0
+fs_contention   1.12           1.13          10.4     12.5             9.6
+ss_cold_drive   0.62           0.63          10.4     10.3             4.4
+ff_hot_low      0.62           0.62          9.10     4.4              1.5
+ss_hot_rc_low   0.44           0.44          9.88     5.8              1.8
+ff_hot_rc_high  0.91           0.91          9.58     3.8              1.2
+=============== ============== ============= ======== ================ ================
+
+At fs_hot_high the macro now draws 0.75 uA while off, after power-up and after
+an on period alike. The trip latch powers up untripped at every crossing, in
+both supply orders and for both ramps, and ``oc`` reaches at most 12.5 % of
+VCORE, as VCORE comes up after VDD5. One finding stays open: the off-state
+current is 1.12 uA at fs_cold_high and fs_contention and 1.03 to 1.04 uA at
+sf_cold_high, where VDD5 is 5.5 V at -40 °C, against the project's 1 uA, which
+is set at tt. Which of the blocks that stay biased while off carries the extra
+current was not looked at.
 
 Mismatch beyond power-good
 --------------------------

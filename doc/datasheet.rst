@@ -11,7 +11,7 @@ pulled down in about 20 ns and the idle rail is discharged to ground. A
 comparator reports power-good (pg) once VSW has reached about 92 % of VCORE,
 and a small sequencer on the 1 MHz core clock holds the domain's isolation
 until pg has been good for 16 cycles. A sense unit beside the header turns the
-switch off by itself when the domain draws more than about 55 mA, for example
+switch off by itself when the domain draws more than about 60 mA, for example
 into a short, and the sequencer reports it. While the switch is off, the bias is
 gated off as well, so the whole macro draws under 1 uA. Four ramp rates can be
 chosen (``slew``), and the discharge of the idle rail can be left off (``qod``)
@@ -149,21 +149,23 @@ Overcurrent trip
 ----------------
 
 A sense unit, a 0.42/6.5 um nfet_g5v0d10v5, shares the header's gate and its
-drain strap and carries a fixed current I_s of about 0.34 uA. The header is
+drain strap and carries a fixed current I_s of about 0.24 uA. The header is
 99,000 times wider in drawn W/L, so the two sources sit at the same voltage
 when the header carries the sense unit's current density, 104,000 to 154,000
-times I_s over the corners once the kit's length and width offsets count. A comparator with a PMOS pair
-watches the sense source against the header's source strap, and when the
-header's source falls below it, the header carries more than the trip current.
-The comparison is ratiometric, so it holds whether the header is a source
-follower during the ramp or fully on, and it does not move with the header's
-on resistance over the corners. The rail metal is outside it, because both
-devices see the same drain and source straps. The comparator has a built-in
-offset towards no trip (its output load is 30 % wider than its diode), so that
-equal inputs, for example both sources at VSS before the gate has reached its
-threshold, read as no trip in every mismatch sample. Widening the load from
-15 % to 30 % raised the trip current at tt from 52.8 to 62.3 mA (oc_trip bench,
-``signoff sim`` at tt, stage extracted).
+times I_s over the corners once the kit's length and width offsets count. A
+comparator with a PMOS pair watches the sense source against the header's
+source strap, and when the header's source falls below it, the header carries
+more than the trip current. The comparison is ratiometric, so it holds whether
+the header is a source follower during the ramp or fully on, and it does not
+move with the header's on resistance over the corners. The rail metal is
+outside it, because both devices see the same drain and source straps. The
+comparator has a built-in offset towards no trip, so that equal inputs, for
+example both sources at VSS before the gate has reached its threshold, read as
+no trip in every mismatch sample. Its loads are drawn as a cross-coupled quad
+of halves, 0.5/10 for the diode and 0.75/10 for the output side, and the
+output halves carry 1.27 (ff_hot) to 1.38 (ss_cold) times the diode halves'
+current. doc/failures.rst tells how the drawn loads and I_s came to these
+sizes.
 
 A trip sets a latch on VDD5 that turns the ramp driver off directly, with no
 clock: the driver's input is ``onb5`` or the latch, so the gate is pulled down
@@ -172,7 +174,8 @@ turns on when the sequencer opens the switch, two to three cycles later. The lat
 raises ``oc``, and the sequencer goes to FAULT with ``fault_oc``. The latch is
 not cleared when ``on`` falls, so the trip stays readable through FAULT and
 OFF. It is held in reset from the start of the next on period until the bias is
-up, and it is armed about 2 us after that, once the comparator has settled.
+up, and it is armed 3 to 4 us after that, once the comparator has left the
+swing towards a trip that it makes while its bias starts.
 While ``on5`` is low, an NMOS clamps the sense source to VSS, so a new turn-on
 always starts with both comparator inputs at VSS. The latch can only be set
 while ``on5`` and ``bias_ok`` are high, so a comparator with no bias never
@@ -181,12 +184,12 @@ trips it.
 ==================================== ========================= ======= ======= ======= ===== ===========
 Parameter                            Condition                 Min     Typ     Max     Unit  Source
 ==================================== ========================= ======= ======= ======= ===== ===========
-Trip current                         load ramped at 2 mA/us    62.3    62.3    68.1    mA    schematic
-Trip current under mismatch          20 samples, tt, ss_cold   51.4            85.5    mA    schematic
-Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.030   0.031   0.035   us    schematic
-Short in ON, peak header current     before the trip acts      724     836     891     mA    schematic
-Short at turn-on, peak               1 ohm before on rises     55.1    73.2    83.9    mA    schematic
-Short at turn-on, off time           from the peak to 100 uA   0.0056  0.0059  0.0071  us    schematic
+Trip current                         load ramped at 2 mA/us    56.0    56.4    69.9    mA    configured
+Trip current under mismatch          20 samples, tt, ss_cold   42.9            92.3    mA    configured
+Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.11    0.19    0.27    us    configured
+Short in ON, peak header current     before the trip acts      726     838     892     mA    configured
+Short at turn-on, peak               1 ohm before on rises     78.2    78.2    97.5    mA    configured
+Short at turn-on, off time           from the peak to 100 uA   0.0056  0.0060  0.0081  us    configured
 ==================================== ========================= ======= ======= ======= ===== ===========
 
 The project's limits are a trip of 25 to 100 mA at every corner and in every
@@ -217,12 +220,20 @@ and guard the start-up.
 =============================== ========================== ======== ======== ======== ===== ===========
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
-Current while off               both supplies, no load     0.44     0.68     0.96     uA    schematic
-Current while on                both supplies, no load     8.81     9.66     10.76    uA    schematic
+Current while off               after an on period         0.44     0.69     0.97     uA    configured
+Current while off               after VDD5 powers up       0.44     0.68     0.97     uA    configured
+Current while on                both supplies, no load     8.71     9.57     10.67    uA    configured
 =============================== ========================== ======== ======== ======== ===== ===========
 
 The project's limits are at most 1 uA off and at most 10 uA on, both at tt,
-and the off-state current at the other corners is recorded by a stretch row.
+and the off-state current at the other corners is recorded by stretch rows.
+The off state is judged twice in the iq bench, which ramps VDD5 from 0 V with
+``on`` low: after the power-up, before any on period (row iq_off_powerup), and
+after an on period (row iq_off). A bench that started with VDD5 already up
+would let the solver put undriven nodes and the trip latch where no power-up
+puts them. The trip latch powers up untripped in both supply orders, with VDD5
+ramped in 10 us and in 1 ms (``powerup_trip`` and ``powerup_trip_slow``, ``oc``
+at most 13.5 % of VCORE).
 The bias takes about 2 us to start after ``on`` rises (``bias_ok`` rose 1.8 us
 after ``on`` at tt in a scratch run of the macro, before the rate legs were
 added), which delays the ramp by as much and is covered by RAMP's least time.
@@ -251,18 +262,18 @@ least 10 % to spare.
 slew  Ramp current Rise into 1 nF, min, tt, max   Inrush into 1 nF, min to max   Largest decoupling and   Least RAMP Timeout
                                                                                  its inrush, min to max   time
 ===== ============ ============================== ============================== ======================== ========== ========
-00    3 uA         7.53, 7.67, 9.26 us            0.178 to 0.218 mA              6 nF, 1.05 to 1.27 mA    32 cycles  64 cycles
-01    6 uA         3.78, 3.84, 4.64 us            0.353 to 0.424 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
-10    2 uA         11.24, 11.47, 13.86 us         0.120 to 0.145 mA              9 nF, 1.05 to 1.27 mA    48 cycles  128 cycles
-11    1.6 uA       14.30, 14.50, 17.44 us         0.096 to 0.115 mA              11 nF, 1.02 to 1.23 mA   60 cycles  128 cycles
+00    3 uA         7.54, 7.68, 9.27 us            0.182 to 0.215 mA              6 nF, 1.05 to 1.27 mA    32 cycles  64 cycles
+01    6 uA         3.79, 3.85, 4.64 us            0.352 to 0.428 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
+10    2 uA         11.25, 11.48, 13.88 us         0.122 to 0.150 mA              9 nF, 1.05 to 1.27 mA    48 cycles  128 cycles
+11    1.6 uA       14.31, 14.52, 17.46 us         0.096 to 0.117 mA              11 nF, 1.02 to 1.23 mA   60 cycles  128 cycles
 ===== ============ ============================== ============================== ======================== ========== ========
 
-The figures are from the ``rise_modes`` bench in the .ci/run of f3e3a39
-(schematic, stage extracted), rows rise_rate_01 to rise_rate_11 (2 to 20 us),
+The figures are from the ``rise_modes`` bench in the .ci/run of e0318da
+(configured, every leaf extracted), rows rise_rate_01 to rise_rate_11 (2 to 20 us),
 rise_window_01 to rise_window_11 (each rate's own window, at most 18 us for the
 two slow rates) and inrush_rate_00 to inrush_rate_11. The slowest rise is
-slew 11 at ss_hot, 12.8 % below the 20 us limit, and the gate's climb takes
-longest at ss_cold: 28.9, 15.5, 41.9 and 52.8 us for slew 00 to 11 (figures
+slew 11 at ss_hot, 12.7 % below the 20 us limit, and the gate's climb takes
+longest at ss_cold: 29.0, 15.5, 42.0 and 52.8 us for slew 00 to 11 (figures
 gate_XX_us, and ``drop`` for slew 00). The inrush grows with the decoupling,
 so the largest decoupling that keeps within the specification's 1.5 mA is
 about 10 % lower at ff_hot than at tt (model records below), and the table
@@ -283,10 +294,10 @@ high.
 =============================== ============================ ======== ======== ======== ===== ===========
 Parameter                       Condition                    Min      Typ      Max      Unit  Source
 =============================== ============================ ======== ======== ======== ===== ===========
-Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   schematic
-VSW 5 us after turn-off         qod high, 1 nF, no load      0.006    0.006    0.031    mV    schematic
-VSW 20 us after turn-off        qod low, 1 nF, no load       1.61     1.79     1.97     V     schematic
-VSW under 300 mVpp bounce, off  qod low, rail empty          0.125    0.125    1.38     mV    schematic
+Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   configured
+VSW 5 us after turn-off         qod high, 1 nF, no load      0.008    0.008    0.034    mV    configured
+VSW 20 us after turn-off        qod low, 1 nF, no load       1.61     1.79     1.97     V     configured
+VSW under 300 mVpp bounce, off  qod low, rail empty          0.124    0.124    1.38     mV    configured
 =============================== ============================ ======== ======== ======== ===== ===========
 
 The project's limits are at most 500 ohm (row discharge_resistance), at most
@@ -299,33 +310,32 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over tt, ss_cold, ss_hot and ff_hot, and typical
-is tt. "Schematic" is signoff's label for the rows of ``signoff run
-signoff/tetrail.toml``, "met on the schematic": the stage (switch_array and
-ramp_driver) is simulated from its extracted layout and the other blocks,
-oc_sense among them, from their schematics. "Model bench" figures are read by
-the model bench from block runs at the same corner. Power-good figures come
-from 20 mismatch samples at each corner of the same run.
+is tt. "Configured" is signoff's label for the netlists of ``signoff run
+signoff/tetrail.toml``, in which every leaf is simulated from its extracted
+layout. "Model bench" figures are read by the model bench from block runs at
+the same corner. Power-good figures come from 20 mismatch samples at each
+corner of the same run.
 
 =============================== ========================== ======== ======== ======== ===== ===========
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
-Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    schematic
-Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.53     7.67     9.26     us    schematic
-Current above the load          during the rise, 1 nF      0.178    0.195    0.218    mA    schematic
-Turn-off, to under 100 uA       from on falling            0.017    0.017    0.021    us    schematic
-Power-good rising threshold     share of VCORE             91.1     91.1     92.4     %     schematic
-                                                                    to 92.3
-Power-good hysteresis           on VSW                     47.7     52.1     73.6     mV    schematic
-                                                                    to 66.2
-Off-state leakage into VSW      VSW at 0 V                 0.000001 0.0016   0.118    uA    schematic
-Quiescent current, off or on    both supplies, no load     8.81     9.66     10.76    uA    schematic
-VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.106    0.109    0.141    mV    schematic
-pg or driver toggles, bounce    on and off                 0        0        0              schematic
-VSW while supplies come up      off, either order          0.58     0.79     9.64     mV    schematic
+Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    configured
+Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.54     7.68     9.27     us    configured
+Current above the load          during the rise, 1 nF      0.182    0.201    0.215    mA    configured
+Turn-off, to under 100 uA       from on falling            0.017    0.018    0.021    us    configured
+Power-good rising threshold     share of VCORE             91.6     91.8     92.7     %     configured
+                                                                    to 92.5
+Power-good hysteresis           on VSW                     61.0     62.6     83.4     mV    configured
+                                                                    to 73.2
+Off-state leakage into VSW      VSW at 0 V                 0.00006  0.0015   0.118    uA    configured
+Quiescent current, off or on    both supplies, no load     8.71     9.57     10.67    uA    configured
+VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.106    0.109    0.141    mV    configured
+pg or driver toggles, bounce    on and off                 0        0        0              configured
+VSW while supplies come up      off, either order          0.57     0.79     9.63     mV    configured
 Header on resistance            full gate drive, 10 mA     0.545    0.757    1.273    ohm   model bench
 Rail metal, pins to header      kit metal at the corner    0.290    0.328    0.453    ohm   model bench
-Model rise against transistors  1 nF and 10 mA, slew 00    3.76     4.05     4.32     %     model
-The same, worst of four rates   1 nF and 10 mA             3.81     4.12     4.87     %     model
+Model rise against transistors  1 nF and 10 mA, slew 00    3.64     3.94     4.20     %     model
+The same, worst of four rates   1 nF and 10 mA             3.76     4.06     5.11     %     model
 =============================== ========================== ======== ======== ======== ===== ===========
 
 The specification's limits are a drop of at most 40 mV (25 mV stretch), a rise
@@ -406,8 +416,8 @@ thresholds, trip current and turn-off time from block simulations at each
 corner. It has the macro's pins, so ``slew0`` and ``slew1`` choose its ramp
 current, ``qod`` its discharge, and a smooth latch on an internal state turns
 its gate off and raises ``oc`` above the trip current. Against the transistor
-rise bench its rise time is within 3.8 to 4.9 % at every rate and
-corner (.ci/run of f3e3a39, row model_rise at slew 00 and row
+rise bench its rise time is within 3.6 to 5.1 % at every rate and
+corner (.ci/run of e0318da, row model_rise at slew 00 and row
 model_rise_rates over the four rates).
 ``make records`` uses it for the sweeps that are too long for CI.
 doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and
@@ -558,13 +568,14 @@ Where the figures come from
 
 Every transistor figure comes from ``signoff run signoff/tetrail.toml`` at tt,
 ss_cold, ss_hot and ff_hot, the ramp rates and the discharge select among them.
-"Schematic" in a Source column is signoff's label for those rows, "met on the
-schematic", which it prints while any leaf in a deck is a schematic.
-switch_array and ramp_driver are simulated from their extracted layouts
-(capacitance only, with the rail straps as kit metal resistors computed from the
-drawn straps). level_shifter, bias_mirror and pg_comparator are schematics with
-junction areas and estimated wire loads. Model figures come from the Verilog-A
-model with parameters that the model bench extracts at the same corner. The
-sequencer's figures come from Icarus and from the stock OpenROAD flow. oc_sense
-is a schematic too, and the overcurrent trip, fault and off-state rows run with
-it on the extracted stage.
+"Configured" in a Source column is signoff's label for the netlists of those
+rows: every leaf from its extracted layout, as the configuration gives it, and
+the kit's cells in the benches from the kit's own layout.
+The extraction is for capacitance only, with the stage's rail straps as kit
+metal resistors computed from the drawn straps. The leaves are not yet placed
+together, so the wires between them and the rails from the macro pins to the
+stage are estimates in spice/tetrail.spice. Each leaf's own row comes from its
+own configuration (signoff/NAME.toml), whose label for an extracted leaf is
+"layout". Model figures come from the Verilog-A model with parameters that the
+model bench extracts from the same extracted leaves at the same corner. The
+sequencer's figures come from Icarus and from the stock OpenROAD flow.

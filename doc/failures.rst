@@ -343,9 +343,14 @@ stay untripped, and the saved nodes show why: in one 21 ns step after a 216 ns
 one, ngspice moved ``tripped`` and ``untripped`` from 0 and 3.88 V to 1.93 and
 2.07 V, the latch's balanced point, with nothing else in the circuit moving,
 and the latch then fell to the tripped side. The latch sizes were kept. The
-10 us ramps now run in their own deck with the step capped at 100 ns over
-60 us, and the 1 ms ramps in a second deck with 1 us steps, in which VDD5
-moves 5 mV a step (rows powerup_trip and powerup_trip_slow).
+10 us ramps now run in their own deck over 60 us, and the 1 ms ramps in a
+second deck (rows powerup_trip and powerup_trip_slow), both with the step
+capped at 100 ns. The 1 ms deck first had 1 us steps, in which VDD5 moves only
+5 mV, but at the ff_hot_rc_high crossing the same jump took the latch to its
+tripped side (``oc`` at 100 % of VCORE). With 100 ns steps it reads 1.2 %
+there, and at most 9.6 % (fs_contention) over the four corners and the
+thirteen crossings (``signoff sim crossings/crossings.toml powerup_trip_slow``
+with every leaf extracted).
 
 oc_sense on its extracted layout
 --------------------------------
@@ -404,3 +409,16 @@ for the two PMOS of bias_mirror whose bodies sit on their sources (nwell.8);
 level-shifter guard rings kept 0.7 um apart, because 5 V tip implants of
 neighbouring rings would otherwise sit 0.68 um apart (hvntm.2); and MIM units
 moved to keep 1.34 um from other plates and risers (capm.11).
+
+Three planted faults went unseen once the leaves were drawn
+-----------------------------------------------------------
+
+The first .ci/run with every leaf extracted (7edde0e) failed on three planted
+faults: iramp leg C wired to itail and leg D switched by slew0 in bias_mirror,
+and the sense unit at the array's length in oc_sense. Each is a slip in the
+schematic alone, and the macro's rows now simulate the drawn leaves, so no
+figure moved, as had happened to the header of 8 units once the array was
+drawn. The three faults now belong to the leaves' own configurations, where
+LVS fails on each (``signoff run signoff/bias_mirror.toml`` and
+``signoff/oc_sense.toml``). model_rise_window, which the itail fault was
+planted for, has no planted case of its own any more.

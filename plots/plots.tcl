@@ -125,7 +125,7 @@ proc write_decks {} {
         {{^(\.include \S+/pg\.meas)$} "\\1\n.save v(VCORE)"} \
         "run\nlet vsw_pct = 100*v(vsw)/v(VCORE)\nwrdata pg.txt vsw_pct v(pg)"
     plot_deck oc_trip plot_trip "header current, gate and oc through the trip" \
-        {{^(\.include \S+/oc_trip\.meas)$} "\\1\n.save v(xdut.gate) v(load_ma)"} \
+        {{^(\.include \S+/oc_trip\.meas)$} "\\1\n.save v(xdut.gate) i(vsense)"} \
         "run\nlet i_ma = abs(1000*i(vsense))\nwrdata trip.txt i_ma v(xdut.gate) v(oc) v(load_ma)"
     # each rate in turn, the rise bench's measures taken out so that each rate
     # prints its own rise once

@@ -1,7 +1,7 @@
 # Runs every bench of the macro's configurations at the typical corner and
 # prints the tables that signoff leaves.
 set runs {
-    signoff/tetrail.toml {drop rise turnoff pg bounce_on bounce_off leak iq top startup oc_trip short_on short_start top_fault rise_modes discharge bounce_float model logic flow}
+    signoff/tetrail.toml {drop rise turnoff pg bounce_on bounce_off leak iq top startup oc_trip short_on short_start top_fault rise_modes discharge bounce_float powerup_trip powerup_trip_slow model logic flow}
 }
 
 foreach {config benches} $runs {

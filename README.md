@@ -1,6 +1,6 @@
 # tetrail
 
-tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within tens of nanoseconds when the domain draws more than about 55 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA. Four ramp rates can be chosen (slew), and the discharge of the idle domain can be left off (qod) so that the domain keeps its charge.
+tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within a few hundred nanoseconds when the domain draws more than about 60 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA. Four ramp rates can be chosen (slew), and the discharge of the idle domain can be left off (qod) so that the domain keeps its charge.
 
 The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp with its selectable rate, power-good, the sequencer, the overcurrent trip, the low-power off state and the discharge of the idle domain are new.
 
@@ -40,66 +40,71 @@ Pins, the power-up and power-down sequence with its timing, the electrical chara
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot (the specification's rows with the project's trip, off-state, ramp-rate and discharge rows), which ends in SIGNOFF PASS, in the .ci/run of commit f3e3a39 on a clean clone. switch_array and ramp_driver are simulated from their extracted layouts (Magic, capacitance only), with the rail straps as kit metal resistors computed from the drawn straps. level_shifter, bias_mirror, pg_comparator and oc_sense are still schematic netlists from xschem with junction areas, and the wires between leaves and the rail routes from the stage to the macro pins are estimated. While any of them is a schematic, signoff prints every row of the macro as "met on the schematic", even a row whose figure is set by the extracted stage, and the table below keeps that label with the extracted part beside it. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
+The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot (the specification's rows with the project's trip, off-state, power-up, ramp-rate and discharge rows), which ends in SIGNOFF PASS, in the .ci/run of commit e0318da on a clean clone (the run of 7edde0e, the same design, gave the same figures). Every leaf is simulated from its extracted layout (Magic, capacitance only), the stage's rail straps as kit metal resistors computed from the drawn straps, and the kit's cells that the benches use as drivers and isolation from the kit's own layout, so signoff prints the rows as "met" with the netlists labelled "configured". The leaves are not yet placed together, so the wires between them and the rail routes from the stage to the macro pins are estimates in spice/tetrail.spice. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
-| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met on the schematic, stage extracted |
+| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met |
 | drop of the power stage alone (`signoff run signoff/power_stage.toml`) | at most 40 mV | 6.4 mV | 14.2 mV | ss_hot | met, extracted |
-| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.5 us | 9.3 us | ss_hot | met on the schematic, stage extracted |
-| inrush above the load | at most 1.5 mA | 0.18 mA | 0.22 mA | ff_hot | met on the schematic, stage extracted |
-| turn-off to under 100 uA | at most 1 us | 0.017 us | 0.021 us | ss_hot | met on the schematic, stage extracted |
-| pg rising threshold, share of VCORE | 85 to 95 % | 91.1 % | 92.4 % | ss_cold, sample 15 | met on the schematic |
-| pg hysteresis on VSW | at least 20 mV | 73.6 mV | 47.7 mV | ss_cold, sample 7 | met on the schematic |
-| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met on the schematic, stage extracted |
-| VSW under bounce, off | at most 20 mV | 0.11 mV | 0.14 mV | ff_hot | met on the schematic, stage extracted |
-| off-state leakage | at most 2 uA at ff_hot | 0.000001 uA (ss_cold) | 0.12 uA | ff_hot | met on the schematic, stage extracted; other corners recorded by a stretch row |
-| quiescent current, both supplies, load excluded, the larger of off and on | at most 15 uA at tt | 8.8 uA (ss_hot) | 9.7 uA at tt, 10.8 uA at ff_hot | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
-| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met on the schematic, stage extracted (function_tt and function) |
-| VSW while supplies come up, off | at most 20 mV | 0.58 mV | 9.6 mV | ff_hot | met on the schematic, stage extracted |
-| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met on the schematic, stage extracted |
-| overcurrent trip, load ramped at 2 mA/us (project) | 25 to 100 mA | 62.3 mA | 68.1 mA | ss_cold | met on the schematic, stage extracted |
-| overcurrent trip, 20 mismatch samples (project) | 25 to 100 mA | 51.4 mA | 85.5 mA | ss_cold, sample 16 | met on the schematic, stage extracted |
-| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.030 us | 0.035 us | ss_cold | met on the schematic, stage extracted |
-| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 55.1 mA | 83.9 mA | ff_hot | met on the schematic, stage extracted |
-| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0056 us | 0.0071 us | ss_hot | met on the schematic, stage extracted |
-| short in ON, FAULT with fault_oc, recovery, a quick re-enable, and a re-enable onto a rail left charged with qod low at slew 10, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met on the schematic, stage extracted |
-| current while off, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.96 uA at ss_cold | tt | met on the schematic, stage extracted; other corners recorded by a stretch row |
-| current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.8 uA (ss_hot) | 9.66 uA | tt | met on the schematic, stage extracted |
-| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 28.9 us | ss_cold | met on the schematic, stage extracted |
-| rise at slew 01 (6 uA), 1 nF and 10 mA (project) | 2 to 20 us (window 2.5 to 6) | 3.78 us | 4.64 us | ss_hot | met on the schematic, stage extracted |
-| rise at slew 10 (2 uA) (project) | 2 to 20 us (window 7.5 to 18) | 11.24 us | 13.86 us | ss_hot | met on the schematic, stage extracted |
-| rise at slew 11 (1.6 uA) (project) | 2 to 20 us (window 9.4 to 18) | 14.30 us | 17.44 us | ss_hot | met on the schematic, stage extracted |
-| inrush above the load into the largest decoupling of each rate, 6, 3, 9 and 11 nF at slew 00, 01, 10 and 11 (project) | at most 1.5 mA | 1.02 mA | 1.27 mA | ff_hot | met on the schematic, stage extracted |
-| inrush above the load at slew 01, 10 and 11, 1 nF (project) | at most 1.5 mA | 0.096 mA (slew 11) | 0.42 mA (slew 01) | ff_hot | met on the schematic, stage extracted |
-| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (project) | at most 20, 48 and 60 us | 12.3, 32.8 and 40.8 us | 15.5, 41.9 and 52.8 us | ss_cold | met on the schematic, stage extracted |
-| VSW 5 us after a turn-off, qod high (project) | at most 20 mV | 0.006 mV | 0.031 mV | ff_hot | met on the schematic, stage extracted |
-| discharge path while off, qod high (project) | at most 500 ohm | 180 ohm | 282 ohm | ss_hot | met on the schematic, stage extracted |
-| VSW 20 us after a turn-off, qod low (project) | at least 1.5 V | 1.97 V | 1.61 V | ss_cold | met on the schematic, stage extracted |
-| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (project) | at most 20 mV, 0 toggles | 0.12 mV, 0 | 1.38 mV, 0 | ff_hot | met on the schematic, stage extracted |
-| model rise time against the transistors, slew 00 | at most 15 % | 3.76 % | 4.32 % | ff_hot | met on the schematic, model against the extracted stage |
-| model rise time against the transistors, worst of the four rates (project) | at most 15 % | 3.81 % | 4.87 % | ff_hot | met on the schematic, model against the extracted stage |
+| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.5 us | 9.3 us | ss_hot | met |
+| inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met |
+| turn-off to under 100 uA | at most 1 us | 0.017 us | 0.021 us | ss_hot | met |
+| pg rising threshold, share of VCORE | 85 to 95 % | 91.6 % | 92.7 % | ss_cold, sample 1 | met |
+| pg hysteresis on VSW | at least 20 mV | 83.4 mV | 61.0 mV | ss_cold, sample 7 | met |
+| pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met |
+| VSW under bounce, off | at most 20 mV | 0.11 mV | 0.14 mV | ff_hot | met |
+| off-state leakage | at most 2 uA at ff_hot | 0.00006 uA (ss_cold) | 0.12 uA | ff_hot | met; other corners recorded by a stretch row |
+| quiescent current, both supplies, load excluded, the larger of off and on | at most 15 uA at tt | 8.7 uA (ss_hot) | 9.6 uA at tt, 10.7 uA at ff_hot | tt | met; other corners recorded by a stretch row |
+| sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met (function_tt and function) |
+| VSW while supplies come up, off | at most 20 mV | 0.57 mV | 9.6 mV | ff_hot | met |
+| pg assertions while supplies come up | 0 | 0 | 0 | every corner | met |
+| overcurrent trip, load ramped at 2 mA/us (project) | 25 to 100 mA | 56.0 mA | 69.9 mA | ss_cold | met |
+| overcurrent trip, 20 mismatch samples at tt and at ss_cold (project) | 25 to 100 mA | 42.9 mA | 92.3 mA | ss_cold, sample 10 | met |
+| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.11 us | 0.27 us | ss_cold | met |
+| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 78.2 mA | 97.5 mA | ss_hot | met |
+| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0056 us | 0.0081 us | ss_hot | met |
+| no trip read from power-up, a short in ON, FAULT with fault_oc, recovery, a quick re-enable, and a re-enable onto a rail left charged with qod low at slew 10, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met |
+| current while off after an on period, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.69 uA at tt, 0.97 uA at ss_cold | tt | met; other corners recorded by a stretch row |
+| current while off after VDD5 powers up from 0 V, before any on period (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.97 uA at ss_cold | tt | met; other corners recorded by a stretch row |
+| oc after power-up with on low, both supply orders, VDD5 in 10 us and in 1 ms (project) | under 50 % of VCORE | 1.1 % (1 ms, ff_hot) | 13.5 % (10 us, ss_cold) | ss_cold | met |
+| current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.7 uA (ss_hot) | 9.57 uA | tt | met |
+| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 29.0 us | ss_cold | met |
+| rise at slew 01 (6 uA), 1 nF and 10 mA (project) | 2 to 20 us (window 2.5 to 6) | 3.79 us | 4.64 us | ss_hot | met |
+| rise at slew 10 (2 uA) (project) | 2 to 20 us (window 7.5 to 18) | 11.25 us | 13.88 us | ss_hot | met |
+| rise at slew 11 (1.6 uA) (project) | 2 to 20 us (window 9.4 to 18) | 14.31 us | 17.46 us | ss_hot | met |
+| inrush above the load into the largest decoupling of each rate, 6, 3, 9 and 11 nF at slew 00, 01, 10 and 11 (project) | at most 1.5 mA | 1.02 mA | 1.27 mA | ff_hot | met |
+| inrush above the load at slew 01, 10 and 11, 1 nF (project) | at most 1.5 mA | 0.096 mA (slew 11) | 0.43 mA (slew 01) | ff_hot | met |
+| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (project) | at most 20, 48 and 60 us | 12.3, 32.9 and 40.8 us | 15.5, 42.0 and 52.8 us | ss_cold | met |
+| VSW 5 us after a turn-off, qod high (project) | at most 20 mV | 0.008 mV | 0.034 mV | ss_hot | met |
+| discharge path while off, qod high (project) | at most 500 ohm | 180 ohm | 282 ohm | ss_hot | met |
+| VSW 20 us after a turn-off, qod low (project) | at least 1.5 V | 1.97 V | 1.61 V | ss_cold | met |
+| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (project) | at most 20 mV, 0 toggles | 0.12 mV, 0 | 1.38 mV, 0 | ff_hot | met |
+| model rise time against the transistors, slew 00 | at most 15 % | 3.64 % | 4.20 % | ff_hot | met, model against the extracted leaves |
+| model rise time against the transistors, worst of the four rates (project) | at most 15 % | 3.76 % | 5.11 % | ff_hot | met, model against the extracted leaves |
+| model rise at slew 00, parameters from the blocks (project) | 5 to 12 us | 7.83 us | 9.60 us | ss_hot | met, model |
 | failed checks in the sequencer bench | 0 | 0 | 0 | Icarus | met |
 | unknown outputs after reset | 0 | 0 | 0 | Icarus | met |
 | routing and antenna violations | 0 | 0 | 0 | stock OpenROAD flow, sky130hd | met |
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 9.60 ns | 9.07 ns | slow | met, routed, OpenRCX |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.65 ns | 0.20 ns | fast | met, routed, OpenRCX |
 
-Eight planted faults are caught in the runs above (.ci/run of f3e3a39): a header of 8 units in place of 80 and a missing row of strap vias (LVS in power_stage), C_ramp of one unit in both views (rise_window, 2.34 to 2.81 us), iramp leg C wired to itail in bias_mirror (model_rise_window, the model's own rise, 11.7 to 14.4 us, outside its window at two corners), leg D of iramp switched by slew0 in place of its complement (rise_window, 3.78 to 4.63 us), SETTLE one cycle short in the sequencer (logic_bench, 11 failed checks), the slow rates' RAMP timeout typed as 64 cycles (logic_bench, 3 failed checks) and the sense unit entered at the array's length in oc_sense (oc_trip, a trip at 0.62 to 1.44 mA).
+Nine planted faults are caught in the runs above: in LVS, a header of 8 units in place of 80 and a missing row of strap vias (power_stage), one link of the divider row left out of pg_comparator's layout (pg_comparator), iramp leg C wired to itail and leg D of iramp switched by slew0 in place of its complement in bias_mirror's schematic (bias_mirror), and the sense unit entered at the array's length in oc_sense's schematic (oc_sense); in tetrail's rows, C_ramp of one unit in both views (rise_window), SETTLE one cycle short in the sequencer (logic_bench) and the slow rates' RAMP timeout typed as 64 cycles (logic_bench). The three schematic slips were caught by tetrail's rows while those leaves were simulated from their schematics. With every leaf simulated from its layout they no longer move a figure, as the header of 8 units did once the array was drawn, so LVS in the leaf's configuration is what sees them.
 
-The drawn stage passes `signoff run signoff/power_stage.toml` with SIGNOFF PASS: zero DRC errors in KLayout's deck and in Magic's full rules, LVS matched by netgen, and the stage drop met at every corner. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on drawn leaves alone.
+Every leaf is drawn by a Magic Tcl script in layout/ and signed off alone in a configuration of its own, each ending in SIGNOFF PASS with zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match in netgen, and one row on the leaf alone at the four corners (on its extracted layout, which signoff labels "layout"). oc_sense's configuration lists the drawn switch_array beside it as the header whose current it senses. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on its two leaves alone.
 
-| Cell | Size | Area | DRC | LVS |
-|---|---|---|---|---|
-| switch_array | 71.3 by 55.0 um | 3,931 um² | 0 errors | matched |
-| ramp_driver | 95.5 by 72.6 um | 6,933 um² | 0 errors | matched |
-| power stage, the two cells 4 um apart as in the picture | 171.0 by 72.6 um | about 12,400 um² | | |
+| Cell | Size | Area | Row on the leaf alone | Least | Worst |
+|---|---|---|---|---|---|
+| switch_array with ramp_driver (`power_stage`) | 71.3 by 55.0 um and 95.5 by 72.6 um | 3,931 and 6,933 um² | drop of the stage at 10 mA, at most 40 mV | 6.4 mV | 14.2 mV (ss_hot) |
+| level_shifter | 100.0 by 29.5 um | 2,950 um² | on to on5, the slower edge, at most 50 ns | 3.3 ns | 5.1 ns (ss_hot) |
+| bias_mirror | 106.7 by 65.2 um | 6,954 um² | iramp over IREF against 3, within 5 % | 0.22 % | 0.85 % (ss_cold) |
+| pg_comparator | 97.9 by 101.2 um | 9,908 um² | rising threshold, 85 to 95 % of VCORE | 91.7 % | 92.1 % (ss_cold) |
+| oc_sense | 88.0 by 32.4 um | 2,868 um² | header current at which the latch sets, 25 to 100 mA | 51.4 mA (ff_hot) | 67.8 mA |
 
 ![power stage](doc/power_stage.png)
 
-The picture is made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS, ramp_driver on the left and switch_array on the right. doc/corners.rst holds the runs outside the locked corners: the benches at thirteen crossings of process, supply, temperature and passives (all but top were run again with the trip and the off state), and mismatch of the ramp and of the two supply detectors. It also records two open findings at the crossings: the off-state current reaches 1.11 uA with VDD5 at 5.5 V and -40 °C, and at fs_hot_high the iq bench's DC start left the trip latch balanced, drawing 92.7 uA.
+The pictures are made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS: the power stage with ramp_driver on the left and switch_array on the right, and doc/level_shifter.png, doc/bias_mirror.png, doc/pg_comparator.png and doc/oc_sense.png, which the datasheet shows. doc/corners.rst holds the runs outside the locked corners: the benches at thirteen crossings of process, supply, temperature and passives, and mismatch of the ramp and of the two supply detectors. One finding there is open: with VDD5 at 5.5 V and -40 °C the off-state current reaches 1.12 uA (fs_cold_high, fs_contention) against the project's 1 uA, which is set at tt.
 
-Every row of the specification is built and met, so `signoff/pending` is empty. All three configurations end in SIGNOFF PASS.
+Every row of the specification is built and met, so `signoff/pending` is empty. All six configurations (tetrail, power_stage and the four leaves) end in SIGNOFF PASS.
 
 ## Use
 
@@ -110,9 +115,9 @@ make        # netlists, layouts, the sequencer, the model, and every bench at th
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of f3e3a39 with an empty HOME, .ci/run took 19 minutes (1,139 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (716 s) and its six planted faults 7 minutes (417 s), with power_stage beside it. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault (134 and 170 s at tt).
+`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of e0318da with an empty HOME, .ci/run took 13 minutes (770 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (717 s) and its three planted faults 38 s, with the other five configurations beside it, each done within a minute. The first clean-clone run with the drawn leaves (7edde0e, the same design) took 19 minutes (1,150 s) and failed, because three of tetrail's six planted faults were no longer caught (doc/failures.rst). They moved to the leaves' configurations. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
 
-Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds; the other benches were last run at the crossings before the rates were added. `make layout` draws the two leaves into build/layout, and `make picture` renders doc/power_stage.png from them.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout, and `make picture` renders the layout pictures from them.
 
 The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt, ss_hot and ff_hot, over 0.1 to 10 nF and 0 to 20 mA of load, and over 1 to 16 nF at each ramp rate, and writes doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` writes its decks from the bench decks (build/plot_decks) and draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
