@@ -268,7 +268,7 @@ slew  Ramp current Rise into 1 nF, min, tt, max   Inrush into 1 nF, min to max  
 11    1.6 uA       14.31, 14.52, 17.46 us         0.096 to 0.117 mA              11 nF, 1.02 to 1.23 mA   60 cycles  128 cycles
 ===== ============ ============================== ============================== ======================== ========== ========
 
-The figures are from the ``rise_modes`` bench in the .ci/run of e0318da
+The figures are from the ``rise_modes`` bench in the .ci/run of da743e4
 (configured, every leaf extracted), rows rise_rate_01 to rise_rate_11 (2 to 20 us),
 rise_window_01 to rise_window_11 (each rate's own window, at most 18 us for the
 two slow rates) and inrush_rate_00 to inrush_rate_11. The slowest rise is
@@ -417,7 +417,7 @@ corner. It has the macro's pins, so ``slew0`` and ``slew1`` choose its ramp
 current, ``qod`` its discharge, and a smooth latch on an internal state turns
 its gate off and raises ``oc`` above the trip current. Against the transistor
 rise bench its rise time is within 3.6 to 5.1 % at every rate and
-corner (.ci/run of e0318da, row model_rise at slew 00 and row
+corner (.ci/run of da743e4, row model_rise at slew 00 and row
 model_rise_rates over the four rates).
 ``make records`` uses it for the sweeps that are too long for CI.
 doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and
@@ -474,7 +474,8 @@ Layout
 .. image:: power_stage.png
 
 Every leaf is drawn by its own Magic Tcl script in layout/, with the kit's
-device generators and straight wires. The power stage is ramp_driver on the
+device generators, the paint and placement helpers of layout/draw.tcl and
+straight wires. The power stage is ramp_driver on the
 left and switch_array on the right. The header is 80 units of 40/0.5 um as four
 rows of 80 fingers, and ramp_driver carries C_ramp as six MIM units. Each leaf
 passes KLayout's and Magic's DRC with no errors and matches its schematic in

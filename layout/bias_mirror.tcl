@@ -495,11 +495,5 @@ foreach net {IREF VDD5 VCORE VSS iramp itail ibias bias_ok isense itrip on5 onb5
 # hvi.2a (0.7 um) in KLayout. The whole leaf is 5 V, so one HVI hint covers it.
 property MASKHINTS_HVI [format "0 0 %d %d" [expr {round($cell_right * 200)}] [expr {round($cell_top * 200)}]]
 
-select top cell
-set bounds [lmap value [box values] {expr {$value / 200.0}}]
-set cell_width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-set cell_height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-puts [format "bias_mirror: %.3f x %.3f um, %.0f um2, from (%.3f, %.3f)" \
-    $cell_width $cell_height [expr {$cell_width * $cell_height}] {*}[lrange $bounds 0 1]]
-gds write build/layout/bias_mirror.gds
+write_cell bias_mirror
 quit -noprompt

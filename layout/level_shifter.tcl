@@ -459,6 +459,5 @@ top_pin slew0b_5 [expr {[unit_centre slew0] - 2.96}] 12
 top_pin slew1_5 [expr {[unit_centre slew1] + 2.96}] 13
 top_pin dis5 [expr {$c4 + 0.75}] 14
 
-select top cell
-gds write build/layout/level_shifter.gds
+write_cell level_shifter
 quit -noprompt

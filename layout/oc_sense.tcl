@@ -25,32 +25,6 @@ proc capacitor {name x y size} {
     place $name $x $y
 }
 
-proc place {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move e [expr {round($x * 200) - ($x1 + $x2) / 2}]
-    move n [expr {round($y * 200) - ($y1 + $y2) / 2}]
-    select clear
-}
-
-# substrate (p) or well (n) tap bar on li and metal1
-proc tap_bar {type x1 y1 x2 y2} {
-    rect mv${type}subdiff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set side [expr {($y2 - $y1 - 0.41) / 2.0}]
-        set ends 0.12
-    } else {
-        set side 0.12
-        set ends [expr {($x2 - $x1 - 0.41) / 2.0}]
-    }
-    foreach layer [list mv${type}subdiffcont viali] {
-        rect $layer [expr {$x1 + $ends}] [expr {$y1 + $side}] \
-            [expr {$x2 - $ends}] [expr {$y2 - $side}]
-    }
-}
-
 # vertical wire of the given width
 proc riser {layer x y1 y2 {width 0.23}} {
     rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] \
@@ -425,11 +399,5 @@ pin VSS metal1 10.0 0 20.0 $vss_bar_top 13
 # HVI hint covers the leaf.
 property MASKHINTS_HVI [format "0 0 %d %d" [expr {round($cell_east * 200)}] [expr {round($cell_north * 200)}]]
 
-select top cell
-set bounds [lmap value [box values] {expr {$value / 200.0}}]
-set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-puts [format "oc_sense: %.3f x %.3f um, %.0f um2, from (%.3f, %.3f)" \
-    $width $height [expr {$width * $height}] {*}[lrange $bounds 0 1]]
-gds write build/layout/oc_sense.gds
+write_cell oc_sense
 quit -noprompt

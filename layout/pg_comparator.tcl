@@ -26,32 +26,6 @@ proc clone {cell name x y} {
     place $name $x $y
 }
 
-proc place {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move e [expr {round($x * 200) - ($x1 + $x2) / 2}]
-    move n [expr {round($y * 200) - ($y1 + $y2) / 2}]
-    select clear
-}
-
-# substrate (p) or well (n) tap bar on li and metal1
-proc tap_bar {type x1 y1 x2 y2} {
-    rect mv${type}subdiff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set side [expr {($y2 - $y1 - 0.41) / 2.0}]
-        set ends 0.12
-    } else {
-        set side 0.12
-        set ends [expr {($x2 - $x1 - 0.41) / 2.0}]
-    }
-    foreach layer [list mv${type}subdiffcont viali] {
-        rect $layer [expr {$x1 + $ends}] [expr {$y1 + $side}] \
-            [expr {$x2 - $ends}] [expr {$y2 - $side}]
-    }
-}
-
 proc pin {name layer x1 y1 x2 y2 index} {
     box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
     label $name c $layer
@@ -586,11 +560,5 @@ foreach {name layer area} $pins {
     incr index
 }
 
-select top cell
-set bounds [lmap value [box values] {expr {$value / 200.0}}]
-set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-puts [format "pg_comparator: %.3f x %.3f um, %.0f um2, from (%.3f, %.3f)" \
-    $width $height [expr {$width * $height}] {*}[lrange $bounds 0 1]]
-gds write build/layout/pg_comparator.gds
+write_cell pg_comparator
 quit -noprompt

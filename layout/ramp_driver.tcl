@@ -127,6 +127,5 @@ pin VDD5 metal2 [expr {$x1 + 1.065}] [expr {$north - 0.5}] [expr {$x1 + 1.565}] 
 pin VSS metal3 0 0 94.98 2.0 6
 pin dis5 metal1 [expr {$x3 - 0.23}] [expr {$north - 0.5}] [expr {$x3 + 0.23}] $north 7
 
-select top cell
-gds write build/layout/ramp_driver.gds
+write_cell ramp_driver
 quit -noprompt

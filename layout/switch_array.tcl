@@ -52,7 +52,7 @@ proc column_centre {column} {
 }
 
 # tap bar with one column of licon and mcon along its middle
-proc tap_bar {x1 y1 x2 y2} {
+proc ring_bar {x1 y1 x2 y2} {
     rect mvpsubdiff $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -136,13 +136,13 @@ rect metal2 $spine_x -$spine_y [expr {$spine_x + $spine_width}] $spine_y
 # substrate ring, with a bar between the pairs
 set ring_outer_x [expr {$ring_inner_x + $tap_width}]
 set ring_outer_y [expr {$ring_inner_y + $tap_width}]
-tap_bar -$ring_outer_x -$ring_outer_y -$ring_inner_x $ring_outer_y
-tap_bar $ring_inner_x -$ring_outer_y $ring_outer_x $ring_outer_y
-tap_bar -$ring_outer_x -$ring_outer_y $ring_outer_x -$ring_inner_y
-tap_bar -$ring_outer_x $ring_inner_y $ring_outer_x $ring_outer_y
+ring_bar -$ring_outer_x -$ring_outer_y -$ring_inner_x $ring_outer_y
+ring_bar $ring_inner_x -$ring_outer_y $ring_outer_x $ring_outer_y
+ring_bar -$ring_outer_x -$ring_outer_y $ring_outer_x -$ring_inner_y
+ring_bar -$ring_outer_x $ring_inner_y $ring_outer_x $ring_outer_y
 for {set pair 1} {$pair < $pairs} {incr pair} {
     set y [expr {([pair_centre $pair] + [pair_centre [expr {$pair - 1}]]) / 2.0}]
-    tap_bar -$ring_inner_x [expr {$y - $tap_width / 2.0}] $ring_inner_x [expr {$y + $tap_width / 2.0}]
+    ring_bar -$ring_inner_x [expr {$y - $tap_width / 2.0}] $ring_inner_x [expr {$y + $tap_width / 2.0}]
 }
 
 # source and drain columns to met2 buses, drain below source in every row.
@@ -222,11 +222,5 @@ foreach {name layer area} $pins {
     incr index
 }
 
-select top cell
-set bounds [lmap value [box values] {expr {$value / 200.0}}]
-set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-puts [format "switch_array: %.3f x %.3f um, %.0f um2, from (%.3f, %.3f)" \
-    $width $height [expr {$width * $height}] {*}[lrange $bounds 0 1]]
-gds write build/layout/switch_array.gds
+write_cell switch_array
 quit -noprompt

@@ -40,7 +40,7 @@ Pins, the power-up and power-down sequence with its timing, the electrical chara
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot (the specification's rows with the project's trip, off-state, power-up, ramp-rate and discharge rows), which ends in SIGNOFF PASS, in the .ci/run of commit e0318da on a clean clone (the run of 7edde0e, the same design, gave the same figures). Every leaf is simulated from its extracted layout (Magic, capacitance only), the stage's rail straps as kit metal resistors computed from the drawn straps, and the kit's cells that the benches use as drivers and isolation from the kit's own layout, so signoff prints the rows as "met" with the netlists labelled "configured". The leaves are not yet placed together, so the wires between them and the rail routes from the stage to the macro pins are estimates in spice/tetrail.spice. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
+The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot (the specification's rows with the project's trip, off-state, power-up, ramp-rate and discharge rows), which ends in SIGNOFF PASS, in the .ci/run of commit da743e4 on a clean clone. Every leaf is simulated from its extracted layout (Magic, capacitance only), the stage's rail straps as kit metal resistors computed from the drawn straps, and the kit's cells that the benches use as drivers and isolation from the kit's own layout, so signoff prints the rows as "met" with the netlists labelled "configured". The leaves are not yet placed together, so the wires between them and the rail routes from the stage to the macro pins are estimates in spice/tetrail.spice. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The macro's figures come from `signoff run signoff/tetrail.toml` at the four cor
 | no trip read from power-up, a short in ON, FAULT with fault_oc, recovery, a quick re-enable, and a re-enable onto a rail left charged with qod low at slew 10, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met |
 | current while off after an on period, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.69 uA at tt, 0.97 uA at ss_cold | tt | met; other corners recorded by a stretch row |
 | current while off after VDD5 powers up from 0 V, before any on period (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.97 uA at ss_cold | tt | met; other corners recorded by a stretch row |
-| oc after power-up with on low, both supply orders, VDD5 in 10 us and in 1 ms (project) | under 50 % of VCORE | 1.1 % (1 ms, ff_hot) | 13.5 % (10 us, ss_cold) | ss_cold | met |
+| oc after power-up with on low, both supply orders, VDD5 in 10 us and in 1 ms (project) | under 50 % of VCORE | 1.2 % (1 ms, ff_hot) | 13.5 % (10 us, ss_cold) | ss_cold | met |
 | current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.7 uA (ss_hot) | 9.57 uA | tt | met |
 | on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 29.0 us | ss_cold | met |
 | rise at slew 01 (6 uA), 1 nF and 10 mA (project) | 2 to 20 us (window 2.5 to 6) | 3.79 us | 4.64 us | ss_hot | met |
@@ -88,7 +88,7 @@ The macro's figures come from `signoff run signoff/tetrail.toml` at the four cor
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 9.60 ns | 9.07 ns | slow | met, routed, OpenRCX |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.65 ns | 0.20 ns | fast | met, routed, OpenRCX |
 
-Nine planted faults are caught in the runs above: in LVS, a header of 8 units in place of 80 and a missing row of strap vias (power_stage), one link of the divider row left out of pg_comparator's layout (pg_comparator), iramp leg C wired to itail and leg D of iramp switched by slew0 in place of its complement in bias_mirror's schematic (bias_mirror), and the sense unit entered at the array's length in oc_sense's schematic (oc_sense); in tetrail's rows, C_ramp of one unit in both views (rise_window), SETTLE one cycle short in the sequencer (logic_bench) and the slow rates' RAMP timeout typed as 64 cycles (logic_bench). The three schematic slips were caught by tetrail's rows while those leaves were simulated from their schematics. With every leaf simulated from its layout they no longer move a figure, as the header of 8 units did once the array was drawn, so LVS in the leaf's configuration is what sees them.
+Nine planted faults are caught in the runs above (.ci/run of da743e4): in LVS, a header of 8 units in place of 80 and a missing row of strap vias (power_stage), one link of the divider row left out of pg_comparator's layout (pg_comparator), iramp leg C wired to itail and leg D of iramp switched by slew0 in place of its complement in bias_mirror's schematic (bias_mirror), and the sense unit entered at the array's length in oc_sense's schematic (oc_sense); in tetrail's rows, C_ramp of one unit in both views (rise_window), SETTLE one cycle short in the sequencer (logic_bench) and the slow rates' RAMP timeout typed as 64 cycles (logic_bench). The three schematic slips were caught by tetrail's rows while those leaves were simulated from their schematics. With every leaf simulated from its layout they no longer move a figure, as the header of 8 units did once the array was drawn, so LVS in the leaf's configuration is what sees them.
 
 Every leaf is drawn by a Magic Tcl script in layout/ and signed off alone in a configuration of its own, each ending in SIGNOFF PASS with zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match in netgen, and one row on the leaf alone at the four corners (on its extracted layout, which signoff labels "layout"). oc_sense's configuration lists the drawn switch_array beside it as the header whose current it senses. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on its two leaves alone.
 
@@ -115,7 +115,7 @@ make        # netlists, layouts, the sequencer, the model, and every bench at th
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of e0318da with an empty HOME, .ci/run took 13 minutes (770 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (717 s) and its three planted faults 38 s, with the other five configurations beside it, each done within a minute. The first clean-clone run with the drawn leaves (7edde0e, the same design) took 19 minutes (1,150 s) and failed, because three of tetrail's six planted faults were no longer caught (doc/failures.rst). They moved to the leaves' configurations. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
+`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of da743e4 with an empty HOME, .ci/run took 12 minutes (736 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (696 s) and its three planted faults 30 s, with the other five configurations beside it, each done within a minute. The first clean-clone run with the drawn leaves (7edde0e, the same circuits) took 19 minutes (1,150 s) and failed, because three of tetrail's six planted faults were no longer caught (doc/failures.rst). They moved to the leaves' configurations. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
 
 Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout, and `make picture` renders the layout pictures from them.
 
