@@ -20,6 +20,22 @@ proc stack {x y low high} {
     }
 }
 
+# Generate a kit device and move the centre of its diffusion to (x, y). The
+# generator centres the whole cell, so a gate contact on one side only moves
+# the diffusion 0.155 um (nfet) or 0.095 um (pfet, with its well) the other way.
+proc kit_device {name type x y args} {
+    set shift [expr {[string match *nfet* $type] ? 0.155 : 0.095}]
+    if {[dict exists $args botc] && ![dict get $args botc]} {
+        set y [expr {$y + $shift}]
+    }
+    if {[dict exists $args topc] && ![dict get $args topc]} {
+        set y [expr {$y - $shift}]
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    place $name $x $y
+}
+
 # move a generated cell so that its centre is at (x, y)
 proc place {name x y} {
     select cell $name

@@ -2,22 +2,6 @@
 
 source layout/draw.tcl
 
-# Generate a kit device and move the centre of its diffusion to (x, y). The
-# generator centres the whole cell, so a gate contact on one side only moves
-# the diffusion 0.155 um (nfet) or 0.095 um (pfet, with its well) the other way.
-proc device {name type x y args} {
-    set shift [expr {[string match *nfet* $type] ? 0.155 : 0.095}]
-    if {[dict exists $args botc] && ![dict get $args botc]} {
-        set y [expr {$y + $shift}]
-    }
-    if {[dict exists $args topc] && ![dict get $args topc]} {
-        set y [expr {$y - $shift}]
-    }
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    place $name $x $y
-}
-
 # a MIM cell, placed by the centre of its outline
 proc capacitor {name x y size} {
     box 0 0 0 0
@@ -105,11 +89,11 @@ set prow {
 # keeps the generator's orientation, so its gate runs north-south like the
 # array's fingers and it shares their temperature.
 foreach {name x w l west east gate} $nrow {
-    device $name sky130_fd_pr__nfet_g5v0d10v5 $x [expr {$nrow_bottom + $w / 2.0}] \
+    kit_device $name sky130_fd_pr__nfet_g5v0d10v5 $x [expr {$nrow_bottom + $w / 2.0}] \
         w $w l $l nf 1 guard 0 botc 0
 }
 foreach {name x w l west east gate} $prow {
-    device $name sky130_fd_pr__pfet_g5v0d10v5 $x [expr {$prow_bottom + $w / 2.0}] \
+    kit_device $name sky130_fd_pr__pfet_g5v0d10v5 $x [expr {$prow_bottom + $w / 2.0}] \
         w $w l $l nf 1 guard 0 topc 0
 }
 
@@ -206,10 +190,10 @@ foreach {name x w l west east gate} $prow {
 set pair_x 7.5
 set pair_south 21.5
 set pair_north 27.4
-device M6a sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x - 2.4}] $pair_south w 3 l 3 nf 1 guard 0 botc 0
-device M7a sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x + 2.4}] $pair_south w 3 l 3 nf 1 guard 0 botc 0
-device M7b sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x - 2.4}] $pair_north w 3 l 3 nf 1 guard 0 topc 0
-device M6b sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x + 2.4}] $pair_north w 3 l 3 nf 1 guard 0 topc 0
+kit_device M6a sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x - 2.4}] $pair_south w 3 l 3 nf 1 guard 0 botc 0
+kit_device M7a sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x + 2.4}] $pair_south w 3 l 3 nf 1 guard 0 botc 0
+kit_device M7b sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x - 2.4}] $pair_north w 3 l 3 nf 1 guard 0 topc 0
+kit_device M6b sky130_fd_pr__pfet_g5v0d10v5 [expr {$pair_x + 2.4}] $pair_north w 3 l 3 nf 1 guard 0 topc 0
 rect nwell 0.5 16.3 14.5 $cell_north
 tap_bar n 1.2 $vdd5_bar_bottom 2.0 31.9
 tap_bar n 13.0 $vdd5_bar_bottom 13.8 31.9
@@ -272,10 +256,10 @@ land sense 2.0 3
 set load_x 28.3
 set load_south 21.6
 set load_north 23.6
-device M8a sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x - 5.9}] $load_south w 0.5 l 10 nf 1 guard 0 botc 0
-device M9a sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x + 5.9}] [expr {$load_south - 0.05}] w 0.75 l 10 nf 1 guard 0 botc 0
-device M9b sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x - 5.9}] [expr {$load_north + 0.05}] w 0.75 l 10 nf 1 guard 0 topc 0
-device M8b sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x + 5.9}] $load_north w 0.5 l 10 nf 1 guard 0 topc 0
+kit_device M8a sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x - 5.9}] $load_south w 0.5 l 10 nf 1 guard 0 botc 0
+kit_device M9a sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x + 5.9}] [expr {$load_south - 0.05}] w 0.75 l 10 nf 1 guard 0 botc 0
+kit_device M9b sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x - 5.9}] [expr {$load_north + 0.05}] w 0.75 l 10 nf 1 guard 0 topc 0
+kit_device M8b sky130_fd_pr__nfet_g5v0d10v5 [expr {$load_x + 5.9}] $load_north w 0.5 l 10 nf 1 guard 0 topc 0
 tap_bar p 15.5 19.1 16.3 26.9
 tap_bar p 40.3 19.1 41.1 26.9
 tap_bar p 15.5 19.1 41.1 19.9

@@ -2,22 +2,6 @@
 
 source layout/draw.tcl
 
-# Generate a kit device and move the centre of its diffusion to (x, y). The
-# generator centres the whole cell, so a gate contact on one side only moves
-# the diffusion 0.155 um (nfet) or 0.095 um (pfet, with its well) the other way.
-proc device {name type x y args} {
-    set shift [expr {[string match *nfet* $type] ? 0.155 : 0.095}]
-    if {[dict exists $args botc] && ![dict get $args botc]} {
-        set y [expr {$y + $shift}]
-    }
-    if {[dict exists $args topc] && ![dict get $args topc]} {
-        set y [expr {$y - $shift}]
-    }
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    place $name $x $y
-}
-
 # another instance of a generated cell
 proc clone {cell name x y} {
     box 0 0 0 0
@@ -56,7 +40,7 @@ proc slot_x {slot} {
     expr {$res_x0 + $slot * $res_pitch}
 }
 
-device R0 sky130_fd_pr__res_high_po_0p35 [slot_x 0] $res_y w 0.35 l 49 guard 0
+kit_device R0 sky130_fd_pr__res_high_po_0p35 [slot_x 0] $res_y w 0.35 l 49 guard 0
 set res_cell [instance list celldef R0]
 for {set slot 1} {$slot < 42} {incr slot} {
     clone $res_cell R$slot [slot_x $slot] $res_y
@@ -118,8 +102,8 @@ rect metal2 0 29.25 [slot_x 2] 29.75
 set foot_y 30.0
 set sw_foot_x [expr {[slot_x 39] - 0.395}]
 set core_foot_x [expr {[slot_x 40] + 0.395}]
-device M35 sky130_fd_pr__nfet_g5v0d10v5 $sw_foot_x $foot_y w 2 l 0.5 nf 1 guard 0 topc 0
-device M34 sky130_fd_pr__nfet_g5v0d10v5 $core_foot_x $foot_y w 2 l 0.5 nf 1 guard 0 topc 0
+kit_device M35 sky130_fd_pr__nfet_g5v0d10v5 $sw_foot_x $foot_y w 2 l 0.5 nf 1 guard 0 topc 0
+kit_device M34 sky130_fd_pr__nfet_g5v0d10v5 $core_foot_x $foot_y w 2 l 0.5 nf 1 guard 0 topc 0
 foreach slot {39 40} {
     rect metal1 [expr {[slot_x $slot] - 0.115}] $foot_y [expr {[slot_x $slot] + 0.115}] $head_end
 }
@@ -144,7 +128,7 @@ proc cap_x {unit} {
     global cap_pitch
     expr {12.2 + $unit * $cap_pitch}
 }
-device C0 sky130_fd_pr__cap_mim_m3_1 [cap_x 0] $cap_y w 22 l 22 nx 1 ny 1
+kit_device C0 sky130_fd_pr__cap_mim_m3_1 [cap_x 0] $cap_y w 22 l 22 nx 1 ny 1
 set cap_cell [instance list celldef C0]
 for {set unit 1} {$unit < 4} {incr unit} {
     clone $cap_cell C$unit [cap_x $unit] $cap_y
@@ -221,10 +205,10 @@ foreach y [list [expr {$well_south + 0.5}] [expr {$well_north - 1.3}]] {
 set pair_dx 3.04
 set pair_south 35.5
 set pair_north 48.3
-device M1a sky130_fd_pr__pfet_g5v0d10v5 [cx -$pair_dx] $pair_south w 10 l 4 nf 1 guard 0 botc 0
-device M2a sky130_fd_pr__pfet_g5v0d10v5 [cx $pair_dx] $pair_south w 10 l 4 nf 1 guard 0 botc 0
-device M2b sky130_fd_pr__pfet_g5v0d10v5 [cx -$pair_dx] $pair_north w 10 l 4 nf 1 guard 0 topc 0
-device M1b sky130_fd_pr__pfet_g5v0d10v5 [cx $pair_dx] $pair_north w 10 l 4 nf 1 guard 0 topc 0
+kit_device M1a sky130_fd_pr__pfet_g5v0d10v5 [cx -$pair_dx] $pair_south w 10 l 4 nf 1 guard 0 botc 0
+kit_device M2a sky130_fd_pr__pfet_g5v0d10v5 [cx $pair_dx] $pair_south w 10 l 4 nf 1 guard 0 botc 0
+kit_device M2b sky130_fd_pr__pfet_g5v0d10v5 [cx -$pair_dx] $pair_north w 10 l 4 nf 1 guard 0 topc 0
+kit_device M1b sky130_fd_pr__pfet_g5v0d10v5 [cx $pair_dx] $pair_north w 10 l 4 nf 1 guard 0 topc 0
 
 # south drains down to the foot of the load verticals
 set pad_y 29.6
@@ -291,7 +275,7 @@ stack $load_core_x $cross_core_y 2 3
 # metal2 spine down to the bottom plates.
 set keeper_y0 31.0
 set keeper_pitch 1.5    ;# room for the gate pads between rows
-device M20 sky130_fd_pr__pfet_g5v0d10v5 $keeper_x $keeper_y0 w 0.42 l 20 nf 1 guard 0 botc 0
+kit_device M20 sky130_fd_pr__pfet_g5v0d10v5 $keeper_x $keeper_y0 w 0.42 l 20 nf 1 guard 0 botc 0
 set keeper_cell [instance list celldef M20]
 for {set row 0} {$row < 12} {incr row} {
     set y [expr {$keeper_y0 + $row * $keeper_pitch}]
@@ -339,8 +323,8 @@ set block_west [cx -15.1]
 set block_east [cx 15.1]
 foreach {y width names} $rows {
     lassign $names west east
-    device $west sky130_fd_pr__nfet_g5v0d10v5 [cx -$half_dx] $y w $width l 12 nf 1 guard 0 botc 0
-    device $east sky130_fd_pr__nfet_g5v0d10v5 [cx $half_dx] $y w $width l 12 nf 1 guard 0 botc 0
+    kit_device $west sky130_fd_pr__nfet_g5v0d10v5 [cx -$half_dx] $y w $width l 12 nf 1 guard 0 botc 0
+    kit_device $east sky130_fd_pr__nfet_g5v0d10v5 [cx $half_dx] $y w $width l 12 nf 1 guard 0 botc 0
     rect metal1 [expr {$block_west + 0.8}] [expr {$y - 0.115}] [cx -13.185] [expr {$y + 0.115}]
     rect metal1 [cx 13.185] [expr {$y - 0.115}] [expr {$block_east - 0.8}] [expr {$y + 0.115}]
 }
@@ -401,8 +385,8 @@ foreach net {sw core} x [list [cx -$half_dx] [cx $half_dx]] vertical [list $load
 # tap bar across the block.
 set reset_y [expr {$core_low_y + 1.05}]
 set reset_dx 1.54
-device M33 sky130_fd_pr__nfet_g5v0d10v5 [cx -$reset_dx] $reset_y w 0.42 l 1 nf 1 guard 0 topc 0
-device M32 sky130_fd_pr__nfet_g5v0d10v5 [cx $reset_dx] $reset_y w 0.42 l 1 nf 1 guard 0 topc 0
+kit_device M33 sky130_fd_pr__nfet_g5v0d10v5 [cx -$reset_dx] $reset_y w 0.42 l 1 nf 1 guard 0 topc 0
+kit_device M32 sky130_fd_pr__nfet_g5v0d10v5 [cx $reset_dx] $reset_y w 0.42 l 1 nf 1 guard 0 topc 0
 set bar_y [expr {$reset_y + 1.8}]
 set load_top [expr {$reset_y + 0.8}]
 foreach x [list $load_sw_x $load_core_x] {
@@ -420,7 +404,7 @@ stack $core_low_x $core_low_y 2 3
 
 # M7, the second stage, 10/12 in one piece above the bar, gate below
 set stage_y [expr {$bar_y + 0.8 + 1.1 + 5.39}]
-device M7 sky130_fd_pr__nfet_g5v0d10v5 $core_x $stage_y w 10 l 12 nf 1 guard 0 topc 0
+kit_device M7 sky130_fd_pr__nfet_g5v0d10v5 $core_x $stage_y w 10 l 12 nf 1 guard 0 topc 0
 set stage_gate [expr {$stage_y - 5.39}]
 stack $load_core_x [expr {$stage_gate - 0.1}] 1 3
 rect metal3 [expr {$load_sw_x - 0.15}] $pad_y [expr {$load_sw_x + 0.15}] $load_top
@@ -452,14 +436,14 @@ lassign $logic_x column1 column2 column3
 set nlogic_y [expr {$block_north + 0.8 + 1.9}]
 set gate_track [expr {$nlogic_y + 1.6}]
 set pgate_y [expr {$gate_track + 0.5}]
-device M9 sky130_fd_pr__nfet_g5v0d10v5 $column1 $nlogic_y w 1 l 0.5 nf 1 guard 0 botc 0
-device M13 sky130_fd_pr__nfet_g5v0d10v5 $column2 $nlogic_y w 1 l 0.5 nf 1 guard 0 botc 0
-device M12 sky130_fd_pr__nfet_g5v0d10v5 $column3 $nlogic_y w 1 l 0.5 nf 1 guard 0 botc 0
+kit_device M9 sky130_fd_pr__nfet_g5v0d10v5 $column1 $nlogic_y w 1 l 0.5 nf 1 guard 0 botc 0
+kit_device M13 sky130_fd_pr__nfet_g5v0d10v5 $column2 $nlogic_y w 1 l 0.5 nf 1 guard 0 botc 0
+kit_device M12 sky130_fd_pr__nfet_g5v0d10v5 $column3 $nlogic_y w 1 l 0.5 nf 1 guard 0 botc 0
 set logic_top [expr {$pgate_y + 0.435 + 2.0 + 0.6}]
 rect nwell [expr {$column1 - 1.6}] $gate_track [expr {$column3 + 1.9}] [expr {$logic_top + 2.0}]
-device M8 sky130_fd_pr__pfet_g5v0d10v5 $column1 [expr {$pgate_y + 0.935}] w 1 l 0.5 nf 1 guard 0 topc 0
-device M10 sky130_fd_pr__pfet_g5v0d10v5 $column2 [expr {$pgate_y + 1.435}] w 2 l 0.5 nf 1 guard 0 topc 0
-device M11 sky130_fd_pr__pfet_g5v0d10v5 $column3 [expr {$pgate_y + 1.435}] w 2 l 0.5 nf 1 guard 0 topc 0
+kit_device M8 sky130_fd_pr__pfet_g5v0d10v5 $column1 [expr {$pgate_y + 0.935}] w 1 l 0.5 nf 1 guard 0 topc 0
+kit_device M10 sky130_fd_pr__pfet_g5v0d10v5 $column2 [expr {$pgate_y + 1.435}] w 2 l 0.5 nf 1 guard 0 topc 0
+kit_device M11 sky130_fd_pr__pfet_g5v0d10v5 $column3 [expr {$pgate_y + 1.435}] w 2 l 0.5 nf 1 guard 0 topc 0
 set vcore_bar [expr {$logic_top + 0.65}]
 tap_bar n [expr {$column1 - 1.1}] $vcore_bar [expr {$column3 + 1.4}] [expr {$vcore_bar + 0.8}]
 
