@@ -10,11 +10,12 @@ LEAVES   := level_shifter bias_mirror ramp_driver switch_array pg_comparator oc_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DRAWN    := $(LEAVES)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+MACRO    := build/layout/tetrail.gds build/macro/tetrail.spice
 RTL      := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture rtl model logic flow tt crossings mismatch records plots pg_mismatch datasheet test signoff pending unit clean
+.PHONY: all netlists layout routes picture rtl model logic flow tt crossings mismatch records plots pg_mismatch datasheet test signoff pending unit clean
 
 all: netlists layout rtl model tt
 
@@ -27,19 +28,36 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # each drawn leaf is a Magic script that writes its own GDS
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
+# The assembly writes the macro's GDS with the leaves as cells, its flattened
+# copies, its LEF, its route report and its extracted wiring
+build/layout/tetrail.gds: layout/tetrail.tcl layout/draw.tcl $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@for built in $@ build/layout/flat/tetrail.gds build/layout/flat/tetrail_ring.gds \
+	    build/layout/tetrail.lef build/layout/tetrail_routes.txt build/layout/wires/tetrail.spice; do \
+	    test -s $$built || { echo "layout/tetrail.tcl wrote no $$built" >&2; exit 1; }; done
+
+# the whole macro's netlist, for LVS of the flattened copy
+build/macro/tetrail.spice: scripts/macro_netlist.tcl spice/power_stage.spice spice/tetrail.spice $(NETLISTS)
+	tclsh scripts/macro_netlist.tcl $@
+
+# routes and wire loads of spice/tetrail.spice from the drawing, written again
+# after a change to the assembly and committed (tests/routes.tcl checks them)
+routes: build/layout/tetrail.gds
+	tclsh scripts/routes.tcl
+
 # the drawn stage and each other leaf as small pictures for the docs
-PICTURES := doc/power_stage.png $(filter-out doc/switch_array.png doc/ramp_driver.png,$(DRAWN:%=doc/%.png))
+PICTURES := doc/tetrail.png doc/power_stage.png $(filter-out doc/switch_array.png doc/ramp_driver.png,$(DRAWN:%=doc/%.png))
 
 picture: $(PICTURES)
 
-$(PICTURES) &: $(LAYOUTS) layout/picture.tcl
+$(PICTURES) &: $(LAYOUTS) build/layout/tetrail.gds layout/picture.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl </dev/null
 	@for picture in $(PICTURES); do test -s $$picture || exit 1; done
 
@@ -102,6 +120,8 @@ unit:
 	tclsh tests/straps.tcl
 	tclsh tests/model_extract.tcl
 	tclsh tests/pg_stats.tcl
+	tclsh tests/pins.tcl
+	tclsh tests/routes.tcl
 
 # signoff, the pending list and the unit tests all run, and any failure fails
 test: netlists layout rtl model

@@ -15,11 +15,11 @@ iitrip VDD5 itrip pwl(0 0 3u 0 3.01u 0.138u)
 
 * header gate taken to VDD5 as the ramp driver leaves it, and the stage's straps
 vgate gate 0 pwl(0 0 5u 0 20u {vdd5})
-xheader gate vd vs 0 switch_array
+xheader gate vd vs 0 vd_tap vs_tap switch_array
 rvcore VCORE vd sky130_fd_pr__res_generic_m4 w=20 l=23.5
 rvsw vs VSW sky130_fd_pr__res_generic_m3 w=20 l=23.5
 
-xdut on5 onb5 bias_ok isense itrip gate vd vs onb5_drv oc VCORE VDD5 0 oc_sense
+xdut on5 onb5 bias_ok isense itrip gate vd_tap vs_tap onb5_drv oc VCORE VDD5 0 oc_sense
 
 * next stages: the ramp driver's input pair on onb5_drv, a core-domain input on oc
 xload_p VDD5 onb5_drv VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1

@@ -18,7 +18,7 @@ xleg2 iramp ref VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0
 xleg3 iramp ref VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * the discharge gate follows onb5, as it does with qod at 1
-xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs onb5 power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd_tap vs_tap onb5 VSW power_stage
 
 * 10 mA sink with a 0.1 V knee
 vload VSW load 0

@@ -57,31 +57,56 @@ specification's 1.5 mA is reached at about 7 nF at ff_hot and 8 nF at tt
 Pins
 ----
 
+The hard macro holds the analog leaves only, and comes as GDS, LEF and the
+Verilog view rtl/tetrail.v. The sequencer is soft IP in rtl/sequencer.sv, which
+the integrator synthesises with the always-on core logic on the 1 MHz clock and
+places between that logic and the macro, as flow/ shows for sky130_fd_sc_hd. A
+macro driven on its own loses the isolation hold, the least RAMP time and the
+RAMP timeout.
+
+The hard macro's pins are listed in the port order of the subckt in
+spice/tetrail.spice. In the Verilog view, VDD5, VCORE, VSW and VSS are present
+only when ``USE_POWER_PINS`` is defined, and IREF is always present.
+tests/pins.tcl checks that this table, the LEF, the Verilog view and the subckt
+agree.
+
+====== ========= ====== ======================== ============================================
+Pin    Direction Use    Level                    Function
+====== ========= ====== ======================== ============================================
+on     input     signal VCORE logic              high turns the switch on
+pg     output    signal VCORE logic              high while VSW is above the threshold
+IREF   inout     analog about 1.3 V below VDD5   1 uA sunk by the bench from a PMOS diode
+VDD5   inout     power  4.5 to 5.5 V             gate drive, level shifter, bias, comparator
+VCORE  inout     power  1.62 to 1.98 V           switched rail input, dividers, pg output
+VSW    inout     power  VCORE less the drop      switched rail of the peripheral domain
+VSS    inout     ground 0 V                      substrate and return
+oc     output    signal VCORE logic              high while the trip latch is set
+slew0  input     signal VCORE logic              ramp rate, low bit
+slew1  input     signal VCORE logic              ramp rate, high bit
+qod    input     signal VCORE logic              1 discharges the idle rail, 0 leaves it
+====== ========= ====== ======================== ============================================
+
+The sequencer's pins toward the core logic come first, and those toward the
+macro last. Its outputs to the macro come from flops, and the macro's ``pg``
+and ``oc`` pass two-flop synchronisers like ``enable``.
+
 ======== ========= ========================= ============================================
 Pin      Direction Level                     Function
 ======== ========= ========================= ============================================
-VDD5     supply    4.5 to 5.5 V              gate drive, level shifter, bias, comparator
-VCORE    supply    1.62 to 1.98 V            switched rail input, dividers, pg output
-VSW      output    VCORE less the drop       switched rail of the peripheral domain
-VSS      ground    0 V                       substrate and return
-IREF     input     about 1.3 V below VDD5    1 uA sunk by the bench from a PMOS diode
-on       input     VCORE logic               from the sequencer, high turns the switch on
-pg       output    VCORE logic               high while VSW is above the threshold
 enable   input     VCORE logic, asynchronous request, a level, at least 2 us low to be seen
 clk      input     VCORE logic               1 MHz
 rst_n    input     VCORE logic, asynchronous active low
+slew     input     VCORE logic, 2 bits       ramp rate, taken when the sequencer leaves OFF
+qod      input     VCORE logic               1 discharges the idle rail (default), 0 leaves it
 iso_n    output    VCORE logic               low holds the domain's isolation
 fault    output    VCORE logic               pg timed out or was lost, or the trip fired
 fault_oc output    VCORE logic               with fault, the overcurrent trip fired
-oc       output    VCORE logic               the trip latch is set
-slew     input     VCORE logic, 2 bits       ramp rate, taken when the sequencer leaves OFF
-qod      input     VCORE logic               1 discharges the idle rail (default), 0 leaves it
+on       output    VCORE logic               to the macro's on
+slew_q   output    VCORE logic, 2 bits       to the macro's slew1 and slew0, slew as RAMP began
+qod_q    output    VCORE logic               to the macro's qod, qod as RAMP began
+pg       input     VCORE logic, asynchronous from the macro's pg
+oc       input     VCORE logic, asynchronous from the macro's oc
 ======== ========= ========================= ============================================
-
-``on``, ``pg`` and ``oc`` join the analog macro and the sequencer inside
-tetrail, and so do the macro's ``slew0``, ``slew1`` and ``qod`` pins, which the
-sequencer drives from its registered ``slew_q`` and ``qod_q``. They are listed
-because the analog macro can also be driven on its own.
 
 Sequence
 --------

@@ -144,9 +144,77 @@ proc write_picture {cell picture width} {
     puts -nonewline $file $png
     close $file
     puts "wrote $picture, [expr {$columns + 2 * $margin}] x [expr {$rows + 2 * $margin}]"
+    return [list [expr {$columns + 2 * $margin}] [expr {$rows + 2 * $margin}]]
 }
 
 write_picture power_stage doc/power_stage.png $width
+
+# The assembled macro, with its pins named by gnuplot over Magic's plot,
+# because Magic's plot draws no label. The names come from the macro's LEF.
+gds read build/layout/tetrail.gds
+load tetrail
+select top cell
+lassign [lmap value [box values] {expr {$value / 200.0}}] bx1 by1 bx2 by2
+lassign [write_picture tetrail $scratch/tetrail.png $width] columns rows
+set scale [expr {($columns - 2 * $margin) / ($bx2 - $bx1)}]
+
+set handle [open build/layout/tetrail.lef]
+set lef [read $handle]
+close $handle
+set script "set terminal pngcairo size $columns,$rows font 'Sans,11'\n"
+append script "set output 'doc/tetrail.png'\nunset border\nunset tics\nunset key\n"
+append script "set margins 0,0,0,0\nset xrange \[0:[expr {$columns - 1}]\]\n"
+append script "set yrange \[0:[expr {$rows - 1}]\]\n"
+set pins {}
+set name ""
+foreach line [split $lef "\n"] {
+    if {[regexp {^\s*PIN (\S+)} $line -> name]} continue
+    if {$name ne "" && [regexp {^\s*RECT (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+        lappend pins $name $x1 $y1 $x2 $y2
+        set name ""
+    }
+}
+# pins on the north edge closer than a line of text share one label
+set north {}
+foreach {name x1 y1 x2 y2} $pins {
+    if {$y2 >= $by2 - 0.01} {
+        lappend north [list [expr {$margin + (($x1 + $x2) / 2.0 - $bx1) * $scale}] $name]
+    }
+}
+set groups {}
+foreach entry [lsort -real -index 0 $north] {
+    lassign $entry x name
+    if {[llength $groups] && $x - [lindex $groups end 0] < 16} {
+        lset groups end 1 "[lindex $groups end 1] $name"
+    } else {
+        lappend groups [list $x $name]
+    }
+}
+foreach group $groups {
+    lassign $group x names
+    append script "set label '$names' at $x,[expr {$rows - $margin - 8}] rotate by 90 right front tc rgb 'black'\n"
+}
+
+foreach {name x1 y1 x2 y2} $pins {
+    set x [expr {$margin + (($x1 + $x2) / 2.0 - $bx1) * $scale}]
+    set y [expr {$margin + (($y1 + $y2) / 2.0 - $by1) * $scale}]
+    if {$y2 >= $by2 - 0.01} {
+        continue
+    } elseif {$x1 <= $bx1 + 0.01} {
+        set place "at [expr {$x + 12}],$y left"
+    } elseif {$x2 >= $bx2 - 0.01} {
+        set place "at [expr {$x - 12}],$y right"
+    } else {
+        set place "at $x,[expr {$y + 14}] center"
+    }
+    append script "set label '$name' $place front tc rgb 'black'\n"
+}
+append script "plot '$scratch/tetrail.png' binary filetype=png with rgbimage\n"
+set handle [open $scratch/tetrail.gp w]
+puts $handle $script
+close $handle
+exec gnuplot $scratch/tetrail.gp
+puts "wrote doc/tetrail.png, with its pins named"
 foreach cell $leaves {
     write_picture $cell doc/$cell.png $leaf_width
 }

@@ -208,12 +208,45 @@ set header_y [expr {$rail_reach + $header_height}]
 rect $vd_layer -$ring_outer_x $rail_reach $ring_outer_x $header_y
 rect $vs_layer -$ring_outer_x -$header_y $ring_outer_x -$rail_reach
 
+# Kelvin taps for the trip comparator, vd on the drain strap nearest the
+# centre and vs on the centre source strap, each through a short rmetal5
+# segment so that the tap is a net of its own. The wires leave on met5 by the
+# spine side, which faces oc_sense once the macro mirrors the array.
+set kelvin_width 2.0
+set kelvin_length 2.0
+set kelvin_y 3.0      ;# either side of the centre, 4 um of met5 between the wires
+set drain_tap_x [expr {-$strap_pitch}]
+
+# Magic paints metal5 over rmetal5 as plain metal, so the wire stops at the
+# resistor's far end.
+proc kelvin_tap {x y low} {
+    global kelvin_width kelvin_length spine_x
+    set half [expr {$kelvin_width / 2.0}]
+    set y1 [expr {$y - $half}]
+    set y2 [expr {$y + $half}]
+    for {set level $low} {$level <= 5} {incr level} {
+        rect metal$level [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
+    for {set level $low} {$level < 5} {incr level} {
+        inset via$level [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 0.4
+    }
+    set resistor_x [expr {$x - $half - $kelvin_length}]
+    rect rmetal5 $resistor_x $y1 [expr {$x - $half}] $y2
+    rect metal5 $spine_x $y1 $resistor_x $y2
+    return [list $spine_x $y1 [expr {$spine_x + $kelvin_width}] $y2]
+}
+
+set drain_tap [kelvin_tap $drain_tap_x $kelvin_y [string index $vd_layer end]]
+set source_tap [kelvin_tap 0 -$kelvin_y [string index $vs_layer end]]
+
 # ports, in the schematic's order
 set pins [list \
     gate metal2 [list $spine_x -$spine_y [expr {$spine_x + $spine_width}] $spine_y] \
     vd $vd_layer [list -$ring_outer_x $rail_reach $ring_outer_x $header_y] \
     vs $vs_layer [list -$ring_outer_x -$header_y $ring_outer_x -$rail_reach] \
-    VSS metal1 [list $ring_inner_x -$ring_outer_y $ring_outer_x $ring_outer_y]]
+    VSS metal1 [list $ring_inner_x -$ring_outer_y $ring_outer_x $ring_outer_y] \
+    vd_tap metal5 $drain_tap \
+    vs_tap metal5 $source_tap]
 set index 1
 foreach {name layer area} $pins {
     box values {*}[lmap value $area {format %.3fum $value}]

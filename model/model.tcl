@@ -17,21 +17,6 @@ if {![file exists $osdi]} {
     exit 1
 }
 
-# kit buffers for the bench's on and pg pins
-set cells_path [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-set library [extract::read_text $cells_path]
-set cells ""
-foreach cell {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2} {
-    set first [string first "\n.subckt $cell " $library]
-    set last [string first "\n.ends" $library [expr {$first + 1}]]
-    if {$first < 0 || $last < 0} {
-        puts stderr "model: $cell not found in $cells_path"
-        exit 1
-    }
-    append cells [string range $library [expr {$first + 1}] [expr {$last + 5}]] "\n"
-}
-extract::write_text [file join $dir kit_cells.spice] $cells
-
 # a bench deck with its relative includes made absolute and its own parameters,
 # control block and end dropped, so that the corner's header rules
 proc bench_body {path} {
@@ -70,7 +55,6 @@ proc simulate {name body control names {osdi ""}} {
     set deck "* $name\n"
     append deck ".include $env(SIGNOFF_HEADER)\n"
     append deck ".include $env(SIGNOFF_NETLIST)\n"
-    append deck ".include [file join $dir kit_cells.spice]\n"
     append deck $body "\n"
     append deck ".control\n"
     if {$osdi ne ""} {
@@ -127,7 +111,7 @@ set body "
 vgate gate 0 0
 vdrain vd 0 $vdd
 vsource vs 0 0
-xheader gate vd vs 0 switch_array
+xheader gate vd vs 0 vd_tap vs_tap switch_array
 "
 set control ""
 set names {}
@@ -183,7 +167,7 @@ set body "
 vgate gate 0 $vdd5
 vdrain vd 0 $vdd
 isink vs 0 $load
-xheader gate vd vs 0 switch_array
+xheader gate vd vs 0 vd_tap vs_tap switch_array
 "
 set control "
 tran 10n 1u
@@ -227,7 +211,7 @@ vrail VSW 0 $vs_mid
 vdd5 VDD5 0 $vdd5
 vonb onb5 0 0
 iramp VDD5 iramp 3u
-xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs onb5 power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd_tap vs_tap onb5 VSW power_stage
 "
 set control {
 ac lin 1 100k 100k
@@ -257,7 +241,7 @@ xbias IREF VDD5 VCORE 0 iramp itail ibias bias_ok VDD5 VDD5 VDD5 0 0 VDD5 0 bias
 vtail itail 0 [expr {$vdd5 / 2.0}]
 vbias ibias 0 [expr {$vdd5 / 2.0}]
 vonb onb5 0 pwl(0 $vdd5 1u $vdd5 1.001u 0 60u 0 60.001u $vdd5)
-xstage onb5 iramp gate VCORE VSW VDD5 0 vd vs onb5 power_stage
+xstage onb5 iramp gate VCORE VSW VDD5 0 vd_tap vs_tap onb5 VSW power_stage
 vload VSW load 0
 bload load 0 i=10m*min(1, max(v(load), 0)/0.1)
 cdomain VSW 0 1n

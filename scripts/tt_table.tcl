@@ -1,7 +1,9 @@
 # Runs every bench of the macro's configurations at the typical corner and
 # prints the tables that signoff leaves.
 set runs {
-    signoff/tetrail.toml {drop rise turnoff pg bounce_on bounce_off leak iq top startup oc_trip short_on short_start top_fault rise_modes discharge bounce_float powerup_trip powerup_trip_slow model logic flow}
+    signoff/tetrail.toml {drop rise turnoff pg bounce_on bounce_off leak iq top startup model logic flow}
+    signoff/tetrail_features.toml {oc_trip short_on short_start top_fault rise_modes discharge bounce_float powerup_trip powerup_trip_slow}
+    signoff/tetrail_macro.toml {macro_rise}
 }
 
 foreach {config benches} $runs {

@@ -9,10 +9,11 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $work
 cd $work
 
-# Bench and the figure it must print
+# Bench, the figure it must print and its sources beside the sequencer
 set benches {
-    sequencer_tb failures
-    reset_tb reset_unknowns
+    sequencer_tb failures {}
+    reset_tb reset_unknowns {}
+    macro_tb macro_failures {rtl/tetrail.v}
 }
 
 # Runs a command, copies its output to stdout and returns its lines, or an
@@ -31,13 +32,18 @@ proc run {args} {
 }
 
 set status 0
-foreach {bench figure} $benches {
+foreach {bench figure extra} $benches {
     set image [file join $work $bench.vvp]
     file delete $image
 
+    set sources [list [file join $root rtl sequencer.sv]]
+    foreach path $extra {
+        lappend sources [file join $root $path]
+    }
+    lappend sources [file join $root tb $bench.sv]
+
     if {[catch {
-        run iverilog -g2012 -Wall -s $bench -o $image \
-            [file join $root rtl sequencer.sv] [file join $root tb $bench.sv]
+        run iverilog -g2012 -Wall -s $bench -o $image {*}$sources
     } message]} {
         puts stderr "$bench: $message"
         set status 1

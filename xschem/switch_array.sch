@@ -15,3 +15,12 @@ C {ipin.sym} 60 -380 0 0 {name=p1 lab=gate}
 C {iopin.sym} 60 -360 0 0 {name=p2 lab=vd}
 C {iopin.sym} 60 -340 0 0 {name=p3 lab=vs}
 C {iopin.sym} 60 -320 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/res_generic_m5.sym} 480 -200 0 0 {name=R1 W=2 L=2 model=res_generic_m5 mult=1}
+C {lab_pin.sym} 480 -230 0 1 {name=l5 lab=vd}
+C {lab_pin.sym} 480 -170 0 1 {name=l6 lab=vd_tap}
+C {sky130_fd_pr/res_generic_m5.sym} 600 -200 0 0 {name=R2 W=2 L=2 model=res_generic_m5 mult=1}
+C {lab_pin.sym} 600 -230 0 1 {name=l7 lab=vs}
+C {lab_pin.sym} 600 -170 0 1 {name=l8 lab=vs_tap}
+T {Kelvin taps for oc_sense at the array centre, 2 x 2 um of rmetal5 each} 460 -280 0 0 0.2 0.2 {}
+C {iopin.sym} 60 -300 0 0 {name=p5 lab=vd_tap}
+C {iopin.sym} 60 -280 0 0 {name=p6 lab=vs_tap}

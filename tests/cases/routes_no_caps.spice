@@ -1,0 +1,3 @@
+* no capacitor at all
+.subckt tetrail on VSS
+.ends
