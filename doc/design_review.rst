@@ -7,9 +7,9 @@ design work. The cases of the second review (S1 to S3) were checked against the
 built circuits and the sequencer. The overcurrent trip, the low-power off state,
 the ramp rates and the drawing of the whole macro had a review of their own (P1
 to P5) before they were designed, and so did the drawing of the leaves and the
-off state of oc_sense (L1 to L3). F1 and F2 are slips in drawing the power
-stage, planted as faults. Each row names the run that covers it, and the rows
-of P5 and L2 say that their work is not built yet.
+off state of oc_sense (L1 to L3), and the assembly of the macro with its views
+(A1 to A5). F1 and F2 are slips in drawing the power stage, planted as faults.
+Each row names the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +187,10 @@ of P5 and L2 say that their work is not built yet.
      - The rail nets are to be extracted with resistance, or carried as kit
        metal resistors computed from the drawn rails, with a test that fails
        when the two disagree.
-     - Not built yet. The macro's rails are not drawn, and spice/tetrail.spice
-       still carries them as estimated res_generic_m3 and res_generic_m4
-       straps.
+     - The rails are carried as kit metal resistors computed from the drawn
+       plates (scripts/routes.tcl from layout/tetrail.tcl's route report);
+       tests/routes.tcl fails when spice/tetrail.spice and the drawing
+       disagree. ``drop`` and ``oc_trip`` run on them.
    * - L1
      - A leaf row on the array's V_DS at which the trip latch sets cannot
        hold one window at every corner, because that V_DS moves from about
@@ -208,9 +209,11 @@ of P5 and L2 say that their work is not built yet.
      - The assembly writes a flattened copy of the macro with its own
        configuration, and the inter-leaf loads are computed from the drawn
        nets.
-     - Not built yet. The macro is not assembled, and spice/tetrail.spice
-       still carries the inter-leaf wire loads and the rail routes as
-       estimates.
+     - ``signoff run signoff/tetrail_macro.toml``: DRC in both tools and LVS
+       of the flattened macro and of its copy in a 1.8 V n-well ring, the LEF
+       check, and row macro_rise on the extracted macro. The wire loads of
+       spice/tetrail.spice are Magic's extraction of the drawn wiring
+       (tests/routes.tcl). Fault shift_at_north_edge.patch is caught by DRC.
    * - L3
      - VCORE first and VDD5 ramping over 1 ms: a trip latch that settles
        tripped at power-up makes FAULT report ``fault_oc`` for a domain that
@@ -224,6 +227,58 @@ of P5 and L2 say that their work is not built yet.
        six mismatch samples at tt in a separate run); ``iq`` bench, rows
        iq_off_powerup and iq_off_powerup_every_corner; ``top_fault`` bench,
        figure oc_start inside fault_ok
+   * - A1
+     - oc_sense senses the array at vd and vs, which in the drawing are one
+       net each with the rails, so LVS and a capacitance-only extraction pass
+       a tap anywhere on them; tapped on the routed rails the trip falls to
+       about 28 mA while oc_trip still reads about 50 mA.
+     - high
+     - switch_array brings out two Kelvin taps, vd_tap and vs_tap, each
+       through a 2 by 2 um rmetal5 segment from the strap at the centre, so
+       each is a net of its own; oc_sense connects to them only.
+     - LVS of switch_array in ``signoff run signoff/power_stage.toml`` and of
+       the flattened macro in tetrail_macro; fault tap_on_header.patch (tap
+       wire over its resistor) is caught by LVS; rows oc_trip, oc_sense_trip
+   * - A2
+     - A floorplan with oc_sense over one of the array's headers feeds that
+       rail from one end, about 22 mV of drop at ss_hot where the netlist
+       reads 18 mV, and VDD5 and VSS could not cross the array on met4.
+     - medium
+     - Both headers are fed along their whole length: VCORE by a met4 plate
+       58.8 um tall from the west edge, VSW by the met3 header itself run out
+       to the south edge. oc_sense faces the array's spine side. VDD5 and VSS
+       do not cross the array; the only metal over it is the two taps on
+       met5.
+     - tests/routes.tcl (route report against spice/tetrail.spice) and
+       tests/straps.tcl (header to array centre); rows drop and drop_stretch
+   * - A3
+     - IREF exported as a logic input in the LEF and the Verilog view could
+       be buffered or tied off by an integrator's flow.
+     - high
+     - IREF is DIRECTION INOUT, USE ANALOG in the LEF and an inout outside
+       ``USE_POWER_PINS`` in rtl/tetrail.v.
+     - tests/pins.tcl (name, direction and use across the LEF, the Verilog
+       view, spice/tetrail.spice and the datasheet), with its cases
+       pins_iref_input.lef and pins_iref_guarded.v
+   * - A4
+     - The datasheet listed the sequencer's pins as the macro's, while the
+       GDS, LEF and Verilog view hold only the analog leaves.
+     - medium
+     - The datasheet gives the hard macro's pins and the soft sequencer's
+       pins in two tables and says that the integrator synthesises and
+       places the sequencer.
+     - tests/pins.tcl reads the macro's table; tb/macro_tb.sv runs the
+       sequencer against rtl/tetrail.v to ON and back to OFF
+   * - A5
+     - An integrator's 1.8 V cells abutting the macro come within 2.0 um of a
+       5 V n-well, and a LEF that blocks only drawn metal lets routes cross
+       the comparator's inputs and the gate node.
+     - medium
+     - Every leaf sits 2.6 um inside the outline behind a VSS tap ring, and
+       the LEF obstructs met1 to met4 from the ring inwards, with the pins
+       reached from the edge only.
+     - DRC of tetrail_ring (the flattened macro in a 1.8 V n-well ring) in
+       tetrail_macro; signoff's LEF check; fault shift_at_north_edge.patch
 
 The crossings of ``make crossings`` (fs and sf at both temperatures with both
 supplies high and both low, ss cold with the least gate drive, ff hot with both

@@ -422,3 +422,78 @@ drawn. The three faults now belong to the leaves' own configurations, where
 LVS fails on each (``signoff run signoff/bias_mirror.toml`` and
 ``signoff/oc_sense.toml``). model_rise_window, which the itail fault was
 planted for, has no planted case of its own any more.
+
+Assembly: spacing at the first DRC
+----------------------------------
+
+The first drawing of the macro (layout/tetrail.tcl) failed DRC in both tools
+at four places. The source tap's via stack sat at the tap's height and its met2
+wire then stepped to oc_sense's pin 0.5 um higher, leaving a met2 notch under
+0.14 um. It now stacks at the pin's height and steps on met5. level_shifter's
+VDD5 ran up the upper channel 0.6 um wide, 0.25 um from the neighbouring
+tracks' via pads; it is a 0.4 um signal wire like them. LVS of the flattened
+macro matched at the first run.
+
+Assembly: the ring copy
+-----------------------
+
+Set in a 1.8 V n-well ring, the macro failed DRC twice more. The VSS tap ring
+had been drawn on high-voltage diffusion 0.3 um inside the outline, where the
+kit asks 0.825 um from it to a low-voltage n-well (hvi.5 with nsd/psd.5). The
+ring is now an ordinary substrate tap, which is not high-voltage diffusion.
+The test ring's own n-well had no tap (nwell.4) and now carries one. The
+flattened ring copy also lost its pins: Magic's flatten prefixes the labels of
+the flattened cell with the instance name, so LVS found no port labels. The
+copy is flattened without labels and labelled again by the same procedure that
+labels the macro.
+
+Assembly: an abstract that opened the macro
+-------------------------------------------
+
+Magic's ``lef write -hide`` took each port's whole net on the pin's layer as
+the pin, so pg, oc and IREF were pins along their whole 110 um tracks, and the
+obstruction on each layer stopped where the drawn metal stopped, up to 8 um
+inside the outline on met4. The macro is now written with ``-hide -pinonly``,
+so a pin is its labelled edge stub, and VSS pads on met2 to met4 in three
+corners of the ring carry every layer's obstruction out to the ring. Labels
+that named pieces of VDD5 inside the macro had also become pins of VDD5; they
+are now drawn only in the wiring-only copy that is extracted for the wire loads.
+
+Wire loads from a hierarchical extraction
+-----------------------------------------
+
+The first attempt took the wire loads from Magic's hierarchical extraction of
+the macro (ext2spice with hierarchy on). Its parent-level capacitors came out
+three orders of magnitude high, for example 2.2 pF from on5 to VCORE where the
+flat extraction of the same layout gives 4.3 fF. The loads now come from the
+wiring alone: layout/tetrail.tcl deletes the leaves from the hierarchical cell
+after the flattened copy is written and extracts what is left, and
+scripts/routes.tcl writes each named pair into spice/tetrail.spice.
+
+Macro outline over its budget
+-----------------------------
+
+The outline is budgeted at 45,000 um2 for 33,500 um2 of leaves. Three
+floorplans were drawn and passed DRC and LVS:
+
+1. oc_sense and bias_mirror above one another beside the array, pg_comparator
+   on the VCORE plate, ramp_driver and level_shifter above one another on the
+   right, with 3 um margins and 6, 8 and 6.5 um cross channels: 215.9 by
+   226.3 um, 48,871 um2.
+2. The same with the margin at 2.6 um and the cross channels at 3.4, 7.7 and
+   5.9 um, each the least that its tracks and via pads allow: 215.1 by
+   222.0 um, 47,765 um2. The third channel then left a 0.2 um met3 notch
+   between a pin's via pad and its row's via pad; the pin's drop is now as
+   wide as the pads.
+3. level_shifter slid 6 um west over the upper channel, whose tracks under it
+   end below it, with its slew1_5 pin placed over that net's own track, so
+   that ramp_driver sets the width: 210.6 by 222.0 um, 46,766 um2. The first
+   try of this put slew1_5's drop across two other tracks.
+
+The height is the column of oc_sense, bias_mirror, ramp_driver and
+level_shifter (200 um of leaves and 15 um of channels), and the width is
+pg_comparator, the upper channel and ramp_driver. Moving level_shifter to the
+east side, swapping pg_comparator with ramp_driver, or dropping pg_comparator
+onto a 20 um VCORE plate with bias_mirror moved east was worked through by
+hand at 47,000 to 52,000 um2. The row macro_area stays in signoff/pending at
+46,766 um2.

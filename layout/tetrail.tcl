@@ -123,18 +123,20 @@ proc middle {rectangle axis} {
 # same channel. pg_comparator, turned over so that its pins face down, sits on
 # the VCORE plate; ramp_driver and level_shifter, both turned by 180 degrees so
 # that their pins face the second channel, take the upper right.
-set margin 3.0
+set margin 2.6
 set sense_channel 14.0
-set cross_channel 6.0
-set bias_channel 8.0
+set cross_channel 3.4
+set bias_channel 7.7
 set upper_channel 12.0
-set shift_channel 6.5
+set shift_channel 5.9
 leaf array switch_array $margin $margin FN
 leaf sense oc_sense [expr {[edge array east] + $sense_channel}] $margin N
 leaf bias bias_mirror [expr {[edge sense west] + 3.5}] [expr {[edge sense north] + $cross_channel}] N
 leaf pg pg_comparator $margin [expr {[edge bias north] + $bias_channel}] FS
 leaf ramp ramp_driver [expr {[edge pg east] + $upper_channel}] [edge pg south] S
-leaf shift level_shifter [edge ramp west] [expr {[edge ramp north] + $shift_channel}] S
+# level_shifter overhangs the upper channel, whose tracks under it end below
+# it, and puts its slew1_5 pin straight over that net's track
+leaf shift level_shifter [expr {[edge pg east] + 6.06}] [expr {[edge ramp north] + $shift_channel}] S
 
 set width [expr {max([edge bias east], [edge shift east], [edge ramp east]) + $margin}]
 set height [expr {max([edge pg north], [edge shift north]) + $margin}]
@@ -165,7 +167,7 @@ set track(slew0b_5) $track(itrip)
 # crosses only tracks that have already ended.
 set x0 [expr {[edge pg east] + 0.67}]
 set index 0
-foreach name {iref oc pg vcore core_low vdd5 slew1_5 slew0_5 slew0b_5 dis5 on5 onb5 gate} {
+foreach name {iref oc pg vcore core_low vdd5 slew0_5 slew0b_5 dis5 on5 onb5 slew1_5 gate} {
     set upper($name) [expr {$x0 + $index * $pitch}]
     incr index
 }
@@ -214,7 +216,7 @@ proc shift_pin {name} {
     set y [expr {[lindex $pin 1] - 0.53}]
     path metal2 0.26 $x [lindex $pin 1] $x $y
     via $x $y 2 3
-    path metal3 $signal $x $y $x $shift_row($name)
+    path metal3 0.5 $x $y $x $shift_row($name)
     via $x $shift_row($name) 2 3
     path metal2 $signal $x $shift_row($name) $upper($name) $shift_row($name)
     via $upper($name) $shift_row($name) 2 3
