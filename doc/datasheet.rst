@@ -34,19 +34,18 @@ from IREF, and the 1 MHz clock.
 
 ::
 
-                     VDD5    VCORE                 always-on logic
-                      │        │                         ▲
-                      ▼        ▼                   iso cells (iso_n)
-      IREF ◄─ 1 uA ─┐ ┌─────────────────┐                ▲
-                    └─┤  tetrail        │  VSW ─────► peripheral domain
-      clk, rst_n ────►│  analog macro   │              (decoupling, 10 mA)
-      enable ────────►│  and sequencer  │
-      fault ◄─────────┤                 │── iso_n ──► isolation cells
-      fault_oc ◄──────┤                 │
-      pg, oc ◄────────┤                 │
-                      └────────┬────────┘
-                               ▼
-                              VSS
+                                         VDD5   VCORE
+                                          │       │
+      IREF ◄── 1 uA ──────────────────┐   ▼       ▼
+                     ┌───────────┐    └─┬─────────────┐
+      clk, rst_n ───►│ sequencer │─ on ►│ tetrail     │── VSW ──► peripheral domain
+      enable ───────►│ (soft IP, │─slew►│ hard macro  │           (decoupling, 10 mA)
+      fault ◄────────┤ always-on │─qod─►│             │
+      fault_oc ◄─────┤ logic)    │◄─pg──┤             │
+      iso_n ◄────────┤           │◄─oc──┤             │
+                     └───────────┘      └──────┬──────┘
+                                               ▼
+                                              VSS
 
 The domain's decoupling sets the inrush. At the designed slope, 1 nF draws
 0.19 mA above the load while the rail rises (0.21 mA at ff_hot), so the
@@ -174,16 +173,19 @@ Overcurrent trip
 ----------------
 
 A sense unit, a 0.42/6.5 um nfet_g5v0d10v5, shares the header's gate and its
-drain strap and carries a fixed current I_s of about 0.24 uA. The header is
+drain and carries a fixed current I_s of about 0.24 uA. The header is
 99,000 times wider in drawn W/L, so the two sources sit at the same voltage
 when the header carries the sense unit's current density, 104,000 to 154,000
 times I_s over the corners once the kit's length and width offsets count. A
 comparator with a PMOS pair watches the sense source against the header's
-source strap, and when the header's source falls below it, the header carries
-more than the trip current. The comparison is ratiometric, so it holds whether
-the header is a source follower during the ramp or fully on, and it does not
-move with the header's on resistance over the corners. The rail metal is
-outside it, because both devices see the same drain and source straps. The
+source, and when the header's source falls below it, the header carries more
+than the trip current. The comparison is ratiometric, so it holds whether the
+header is a source follower during the ramp or fully on, and it does not move
+with the header's on resistance over the corners. The rail metal is outside
+it, because oc_sense reaches the array only through two Kelvin taps, one on the drain
+straps and one on the source straps at the array's centre, each joined to its
+strap through a 2 by 2 um segment of met5 resistor, so that each tap is a net
+of its own and LVS fails if oc_sense is wired to a rail. The
 comparator has a built-in offset towards no trip, so that equal inputs, for
 example both sources at VSS before the gate has reached its threshold, read as
 no trip in every mismatch sample. Its loads are drawn as a cross-coupled quad
@@ -196,7 +198,9 @@ A trip sets a latch on VDD5 that turns the ramp driver off directly, with no
 clock: the driver's input is ``onb5`` or the latch, so the gate is pulled down
 at once. The idle-rail discharge device follows ``on``, so with qod high it
 turns on when the sequencer opens the switch, two to three cycles later. The latch
-raises ``oc``, and the sequencer goes to FAULT with ``fault_oc``. The latch is
+raises ``oc``, and the sequencer goes to FAULT with ``fault_oc``. ``oc`` is a
+VCORE-logic output, but an NMOS on the 5 V latch node holds it at VSS while the
+latch is clear, so it stays low while VDD5 powers up ahead of VCORE. The latch is
 not cleared when ``on`` falls, so the trip stays readable through FAULT and
 OFF. It is held in reset from the start of the next on period until the bias is
 up, and it is armed 3 to 4 us after that, once the comparator has left the
@@ -496,6 +500,60 @@ The limits are 85 to 95 % and at least 20 mV, so the nearest sample is about
 Layout
 ------
 
+.. image:: tetrail.png
+
+The hard macro is 210.6 by 222.0 um (46,766 um², as signoff reports the
+flattened macro's area), drawn by layout/tetrail.tcl, which places the six
+leaves and draws every net between them in straight wires: vertical runs on
+met3 in two channels, horizontal runs on met2 (and met4 where one channel
+needs a second layer), each bend a via. The array sits in the lower-left
+corner, turned so that its gate spine and its two Kelvin taps face oc_sense
+across the first channel. Its VSW header runs straight out to the south edge
+as the VSW pin, and its VCORE header lies under a met4 plate 58.8 um tall that
+reaches the west edge as the VCORE pin, so each rail feeds its header along the
+whole length. bias_mirror sits above oc_sense with its pins on the first
+channel, pg_comparator on the VCORE plate with its pins facing down, and
+ramp_driver and level_shifter on the right, both turned by 180 degrees so that
+their pins face the second channel. VDD5 runs along bias_mirror's top bar to
+the east edge, and VSS is a substrate-tap ring with 2 um of met1 all round,
+which every leaf joins and which meets the VSS pin beside ramp_driver, whose
+gate pull-down carries the only large current. Nothing but the two Kelvin taps
+on met5 crosses the array.
+
+Every leaf, and every 5 V n-well in it, lies at least 2.6 um inside the
+outline, so that an integrator's 1.8 V cells can abut the macro. The LEF
+(build/layout/tetrail.lef, CLASS BLOCK) obstructs met1 to met4 over the whole
+outline inside the ring, and each pin is reached only at its 1 um stub on the
+edge. The pins, in um from the lower-left corner:
+
+====== ===== ======================== ==================================
+Pin    Layer Edge                     Position
+====== ===== ======================== ==================================
+on     met2  north                    x 155.06 to 155.32
+pg     met3  north                    x 102.60 to 103.00
+IREF   met3  north                    x 101.00 to 101.40
+VDD5   met3  east                     y 101.93 to 103.93
+VCORE  met4  west                     y 53.60 to 112.43
+VSW    met3  south                    x 2.73 to 72.42
+VSS    met3  east                     y 182.03 to 184.03
+oc     met3  north                    x 101.80 to 102.20
+slew0  met2  north                    x 130.06 to 130.32
+slew1  met2  north                    x 117.56 to 117.82
+qod    met2  north                    x 142.56 to 142.82
+====== ===== ======================== ==================================
+
+The outline is over the 45,000 um² that the leaves' 33,500 um² were budgeted
+for. The height is set by the column of oc_sense, bias_mirror, ramp_driver and
+level_shifter, and three floorplans came to 48,871, 47,765 and 46,766 um²
+(doc/failures.rst). The row macro_area stays open in signoff/pending.
+
+``signoff run signoff/tetrail_macro.toml`` checks the assembled macro as one
+flattened cell, because a listed parent hides its leaves: DRC in KLayout's deck
+and Magic's rules, LVS against the whole macro's netlist, the LEF against the
+layout, and the same cell inside a ring of 1.8 V n-well just outside the
+outline, as an integrator's cells would stand. Its row macro_rise simulates
+the extracted macro with none of its levels included.
+
 .. image:: power_stage.png
 
 Every leaf is drawn by its own Magic Tcl script in layout/, with the kit's
@@ -538,9 +596,7 @@ and the kit's cells in the benches from the kit's own layout.
 
 .. image:: oc_sense.png
 
-The leaves are not yet placed together: the nets between them, the rails from
-the macro pins to the stage and their wire loads are estimated in
-spice/tetrail.spice. The sequencer goes through the stock OpenROAD flow on
+The sequencer goes through the stock OpenROAD flow on
 sky130hd (flow/config.mk). It synthesises to 29 flip-flops and about
 1,485 um² of cells, and is placed and routed on a 70 by 70 um die.
 

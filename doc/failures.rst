@@ -497,3 +497,22 @@ east side, swapping pg_comparator with ramp_driver, or dropping pg_comparator
 onto a 20 um VCORE plate with bias_mirror moved east was worked through by
 hand at 47,000 to 52,000 um2. The row macro_area stays in signoff/pending at
 46,766 um2.
+
+oc floating while VCORE is away
+-------------------------------
+
+With the wire loads taken from the drawing, powerup_trip failed at ss_cold:
+``oc`` rose to 0.90 V (55.5 % of VCORE) while VDD5 ramped in 10 us ahead of
+VCORE, and the 1 ms ramp gave 44.8 %. Both inverters between the trip latch and
+``oc`` run from VCORE, so with VCORE at 0 V nothing drives ``oc``, and the 5 V
+nets beside it in the channels (IREF, onb5, bias_ok, onb5_drv) lifted it by
+coupling until the drain diode of its PMOS clamped it. The estimated 20 fF to
+VSS on ``oc`` that the netlist carried before the assembly had held it at
+13.5 %; with no wire load at all it still reached 38.8 %, so rerouting alone
+could not fix it. oc_sense now has M40, an NMOS from ``oc`` to VSS with its
+gate on the 5 V latch node ``untripped``, so VDD5 alone holds ``oc`` low while
+the latch is clear. Taking M35's gate from ``untripped`` instead was tried
+first on the schematic and failed the other supply order (VCORE up, VDD5 at
+0 V: 63.3 %), because both output devices were then off. With M40 the 10 us
+case gives 6.6 to 17.5 % and the 1 ms case 1.1 to 12.5 % over the corners
+(signoff sim of tetrail_features, scratch runs before the CI run).

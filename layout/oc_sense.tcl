@@ -67,6 +67,7 @@ set nrow {
     M31 78.61 2    0.5  VSS   onb5_drv     drive_on
     M33 80.69 1    0.5  VSS   oc_inverted  tripped
     M35 82.77 1    0.5  VSS   oc           oc_inverted
+    M40 84.85 1    0.5  VSS   oc           untripped
 }
 set prow {
     M12 15.29 1    10   VDD5  second_bias  second_bias
@@ -98,7 +99,7 @@ foreach {name x w l west east gate} $prow {
 }
 
 # taps and wells of the rows, with M32 and M34 in a VCORE well of their own
-tap_bar p 0.5 0 84.0 $vss_bar_top
+tap_bar p 0.5 0 86.0 $vss_bar_top
 rect nwell 9.2 11.2 72.4 18.1
 tap_bar n 1.2 $vdd5_bar_bottom 71.9 $vdd5_bar_top
 rect nwell 75.3 11.2 80.0 18.1
@@ -137,6 +138,10 @@ proc land {net x low} {
 set rails {VSS VDD5 VCORE}
 set internal {set_1 set_2 set_3 reset_1 nor_mid}
 
+# Untripped and oc share track 6, so M40's gate stops on track 5, free east
+# of tripped, and untripped reaches it over oc on metal4 from C2's riser.
+set bridge_y [expr {$track_y0 + 0.8 * 5}]
+
 # NMOS row: rails down to the VSS bar, drains and gates up on metal1
 foreach {name x w l west east gate} $nrow {
     set top [expr {$nrow_bottom + $w}]
@@ -153,6 +158,11 @@ foreach {name x w l west east gate} $nrow {
             riser metal1 $jog $nrow_bottom [track_y $net]
             land $net $jog 1
         }
+    }
+    if {$name eq "M40"} {
+        riser metal1 $x [expr {$top + 0.2}] $bridge_y
+        set bridge_x $x
+        continue
     }
     riser metal1 $x [expr {$top + 0.2}] [track_y $gate]
     land $gate $x 1
@@ -331,6 +341,12 @@ foreach {net x} {untripped 70.6 onb5_drv 80.4} {
     riser metal3 $x 19.5 [track_y $net] 0.3
     land $net $x 3
 }
+
+# untripped from C2's riser to M40's gate
+riser metal3 70.6 [track_y untripped] $bridge_y 0.3
+stack 70.6 $bridge_y 3 4
+rect metal4 70.35 [expr {$bridge_y - 0.25}] [expr {$bridge_x + 0.25}] [expr {$bridge_y + 0.25}]
+stack $bridge_x $bridge_y 1 4
 
 # VDD5 tops to the n-tap bar below them
 foreach x {69.0 76.0} {

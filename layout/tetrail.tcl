@@ -123,12 +123,12 @@ proc middle {rectangle axis} {
 # same channel. pg_comparator, turned over so that its pins face down, sits on
 # the VCORE plate; ramp_driver and level_shifter, both turned by 180 degrees so
 # that their pins face the second channel, take the upper right.
-set margin 2.6
-set sense_channel 14.0
-set cross_channel 3.4
-set bias_channel 7.7
-set upper_channel 12.0
-set shift_channel 5.9
+set margin 2.6          ;# the 2.3 um ring, and every leaf n-well 2.0 um from the edge
+set sense_channel 14.0  ;# tap stacks and six tracks on the array's side of oc_sense
+set cross_channel 3.4   ;# six met2 rows above oc_sense, each 0.8 um
+set bias_channel 7.7    ;# nine met2 and nine met4 rows under pg_comparator
+set upper_channel 12.0  ;# fourteen tracks between pg_comparator and ramp_driver
+set shift_channel 5.9   ;# six met2 rows under level_shifter
 leaf array switch_array $margin $margin FN
 leaf sense oc_sense [expr {[edge array east] + $sense_channel}] $margin N
 leaf bias bias_mirror [expr {[edge sense west] + 3.5}] [expr {[edge sense north] + $cross_channel}] N

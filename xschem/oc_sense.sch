@@ -289,3 +289,9 @@ C {lab_pin.sym} 5180 300 0 0 {name=l160 lab=oc_inverted}
 C {lab_pin.sym} 5220 330 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 5220 300 0 1 {name=l162 lab=VSS}
 T {as M32} 5270 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 450 0 0 {name=M40 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5220 420 0 1 {name=l175 lab=oc}
+C {lab_pin.sym} 5180 450 0 0 {name=l176 lab=untripped}
+C {lab_pin.sym} 5220 480 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 5220 450 0 1 {name=l178 lab=VSS}
+T {as M35, on untripped: holds oc at VSS from the VDD5 latch while VCORE is absent, as M35 does while VDD5 is} 5270 440 0 0 0.2 0.2 {}

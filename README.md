@@ -1,6 +1,6 @@
 # tetrail
 
-tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within a few hundred nanoseconds when the domain draws more than about 60 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA. Four ramp rates can be chosen (slew), and the discharge of the idle domain can be left off (qod) so that the domain keeps its charge.
+tetrail is a power-switch macro for a 5 V microcontroller on SKY130. It connects a 1.8 V peripheral domain (VSW, 10 mA) to the core rail (VCORE) through an NMOS header of nfet_g5v0d10v5 devices whose gate is driven from the 5 V rail (VDD5), so the header needs no V_GS clamp and drops at most 40 mV. A constant current ramps the gate, so the domain rises as a source follower at a set dV/dt, and a fast pull-down turns it off. A comparator with hysteresis reports power-good (pg), and a SystemVerilog sequencer holds the domain's isolation until pg has settled. A sense unit beside the header trips the switch off within a few hundred nanoseconds when the domain draws more than about 60 mA, and reports it (oc, fault_oc). While the switch is off, the bias is gated off too, so the macro draws under 1 uA. Four ramp rates can be chosen (slew), and the discharge of the idle domain can be left off (qod) so that the domain keeps its charge. The analog part is a hard macro, delivered as GDS, LEF and a Verilog view for digital simulation (rtl/tetrail.v); the sequencer is soft IP that the integrator synthesises with the always-on logic and places beside it.
 
 The technique is the per-block switched supply of the 65 nm wafer-scale work (Modern Semiconductor Technologies for Neuromorphic Hardware, Section 5.4), moved to SKY130's thick-oxide devices. There a thin-oxide core NMOS switched a 1.2 V rail, and a replica on the 2.5 V rail held its V_GS at 1.3 V to spare the thin oxide. Here the switch itself is a 5 V device, so its gate can go all the way to VDD5 and needs no clamp. The controlled ramp with its selectable rate, power-good, the sequencer, the overcurrent trip, the low-power off state and the discharge of the idle domain are new.
 
@@ -9,7 +9,8 @@ The technique is the per-block switched supply of the 65 nm wafer-scale work (Mo
 ```
  on, slew, qod ──► level_shifter ── on5, onb5 ──► oc_sense ── onb5_drv ──► ramp_driver ── gate ──► switch_array
    (VCORE-present  │      │                         ▲   │ ▲                  ▲     ▲     C_ramp      VCORE ─Rm─ vd (drains)
-    detector and   │      │                         │   │ └ gate, vd, vs     │     │     pull-down   VSW ───Rm─ vs (sources)
+    detector and   │      │                         │   │ └ gate, Kelvin     │     │     pull-down   VSW ───Rm─ vs (sources)
+                   │      │                         │   │   taps on vd, vs   │     │
     mode latches)  │      └── dis5 ─────────────────┼───┼────────────────────┼─────┘     discharge ──► VSW
                    │ slew0_5, slew0b_5, slew1_5     │   └──► oc              │
                    ▼                                │ isense, itrip          │ iramp, summed from the rate legs
@@ -32,7 +33,9 @@ The analog blocks run from VDD5 (4.5 to 5.5 V). The dividers, the pg output gate
 | pg_comparator | xschem leaf, drawn | xschem/pg_comparator.sch, layout/pg_comparator.tcl |
 | oc_sense | xschem leaf, drawn, sense unit, trip comparator, trip latch and driver gating | xschem/oc_sense.sch, layout/oc_sense.tcl |
 | power_stage | SPICE, ramp driver and header with their rail straps | spice/power_stage.spice |
-| tetrail | SPICE, the analog macro, with oc_sense on the stage's drain and source straps | spice/tetrail.spice |
+| tetrail | SPICE, the analog macro, with oc_sense on the array's Kelvin taps, and the rail routes and wire loads taken from the drawing | spice/tetrail.spice |
+| tetrail layout | Magic Tcl, the six leaves placed and wired, with the macro's GDS, its flattened copies and its LEF | layout/tetrail.tcl |
+| Verilog view | the hard macro's pins and behaviour for digital simulation | rtl/tetrail.v |
 | sequencer | SystemVerilog, run in ngspice's d_cosim through rtl/sequencer_cosim.sv | rtl/sequencer.sv |
 | model | Verilog-A model of the macro, compiled by OpenVAF | model/tetrail.va |
 
@@ -117,13 +120,13 @@ make test   # builds from source, runs signoff on each configuration, prints sig
 
 `make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of da743e4 with an empty HOME, .ci/run took 12 minutes (736 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (696 s) and its three planted faults 30 s, with the other five configurations beside it, each done within a minute. The first clean-clone run with the drawn leaves (7edde0e, the same circuits) took 19 minutes (1,150 s) and failed, because three of tetrail's six planted faults were no longer caught (doc/failures.rst). They moved to the leaves' configurations. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
 
-Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout, and `make picture` renders the layout pictures from them.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout and assembles the macro from them (layout/tetrail.tcl), which writes build/layout/tetrail.gds with the leaves as cells, the flattened copies in build/layout/flat, the LEF build/layout/tetrail.lef, the report of the rail routes and the extracted wiring of the nets between leaves. After a change to the assembly, `make routes` writes the routes and wire loads into spice/tetrail.spice again (scripts/routes.tcl), to be committed with the change; tests/routes.tcl fails while they disagree with the drawing. `make picture` renders the layout pictures, and names the macro's pins with gnuplot, which CI does not install.
 
 The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt, ss_hot and ff_hot, over 0.1 to 10 nF and 0 to 20 mA of load, and over 1 to 16 nF at each ramp rate, and writes doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` writes its decks from the bench decks (build/plot_decks) and draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
 The project needs these tools, which the chip machine provides: ngspice with d_cosim and Icarus Verilog's ivlng, xschem and Magic with the sky130A kit under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Tcl, GNU make and `signoff`, the sign-off command. `signoff run` judges every row of `signoff/tetrail.limits.toml` and `signoff/power_stage.limits.toml` at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `make test` prints.
 
-Two more plain decks are block benches kept for design work. benches/block_level_shifter.sp runs through signoff at any corner of the crossings configuration (`signoff sim crossings/crossings.toml block_level_shifter --corner fs_contention`). benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail, holds no transistor and runs with `ngspice -b` from the project root. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and tests/straps.tcl checks that the rail resistors of spice/power_stage.spice are the straps that layout/switch_array.tcl draws. tests/model_extract.tcl runs the model bench's log reader and header fit on known answers, and tests/pg_stats.tcl the statistics of the pg mismatch record. `make test` runs all four.
+Two more plain decks are block benches kept for design work. benches/block_level_shifter.sp runs through signoff at any corner of the crossings configuration (`signoff sim crossings/crossings.toml block_level_shifter --corner fs_contention`). benches/block_sequencer.sp, a smoke check of the sequencer in d_cosim against a stand-in rail, holds no transistor and runs with `ngspice -b` from the project root. tests/run_unit.tcl runs the bench measurements on decks with known answers (tests/cases), and tests/straps.tcl checks that the rail resistors of spice/power_stage.spice are the straps that layout/switch_array.tcl draws. tests/model_extract.tcl runs the model bench's log reader and header fit on known answers, and tests/pg_stats.tcl the statistics of the pg mismatch record. tests/pins.tcl compares the name, direction and use of every pin across the LEF, the Verilog view, spice/tetrail.spice and the datasheet's pin table, and tests/routes.tcl checks the generated routes and wire loads of spice/tetrail.spice against the drawing. `make test` runs all six.
 
 ## Documents
 
