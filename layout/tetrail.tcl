@@ -341,24 +341,24 @@ via $upper(core_low) $lower_row(core_low) 2 3
 set x [pg_pin core_low core_low]
 path metal2 $signal $x $lower_row(core_low) $upper(core_low) $lower_row(core_low)
 
-# dis5 from level_shifter to ramp_driver, whose met1 pin steps down to its row
-set pin [pin ramp dis5]
-set x [middle $pin x]
-shift_pin dis5
-path metal3 $signal $upper(dis5) $shift_row(dis5) $upper(dis5) $lower_row(dis5)
-via $upper(dis5) $lower_row(dis5) 2 3
-path metal2 $signal $upper(dis5) $lower_row(dis5) $x $lower_row(dis5)
-via $x $lower_row(dis5) 1 2
-path metal1 $signal $x $lower_row(dis5) $x [lindex $pin 3]
+# A channel track (x) run from y to its row under pg_comparator, and along the
+# row to one of ramp_driver's met1 pins, which steps down to meet it
+proc to_ramp_met1 {net x y pin pin_x} {
+    global lower_row signal
+    set row $lower_row($net)
+    path metal3 $signal $x $y $x $row
+    via $x $row 2 3
+    path metal2 $signal $x $row $pin_x $row
+    via $pin_x $row 1 2
+    path metal1 $signal $pin_x $row $pin_x [lindex $pin 3]
+}
 
-# onb5_drv from oc_sense to ramp_driver's onb5
+# dis5 from level_shifter, and onb5_drv from oc_sense to ramp_driver's onb5
+shift_pin dis5
+set pin [pin ramp dis5]
+to_ramp_met1 dis5 $upper(dis5) $shift_row(dis5) $pin [middle $pin x]
 set pin [pin ramp onb5]
-set x [expr {[lindex $pin 0] + 0.5}]
-path metal3 $signal $track(onb5_drv) $row(onb5_drv) $track(onb5_drv) $lower_row(onb5_drv)
-via $track(onb5_drv) $lower_row(onb5_drv) 2 3
-path metal2 $signal $track(onb5_drv) $lower_row(onb5_drv) $x $lower_row(onb5_drv)
-via $x $lower_row(onb5_drv) 1 2
-path metal1 $signal $x $lower_row(onb5_drv) $x [lindex $pin 3]
+to_ramp_met1 onb5_drv $track(onb5_drv) $row(onb5_drv) $pin [expr {[lindex $pin 0] + 0.5}]
 
 # iramp from bias_mirror to ramp_driver, whose met2 pin is lifted to met3
 set y [bias_pin iramp iramp]

@@ -3,6 +3,16 @@
 set passed 0
 set failed 0
 
+proc read_file {path} {
+    if {![file isfile $path]} {
+        error "$path does not exist"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc report {ok name detail} {
     global passed failed
     if {$ok} {

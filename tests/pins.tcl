@@ -1,15 +1,5 @@
 # Pin names, directions and uses of the hard macro in each of its views
 
-proc read_file {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # port names of the subckt, in order
 proc spice_pins {path} {
     set text [read_file $path]

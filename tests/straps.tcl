@@ -3,12 +3,6 @@
 # project's files, they must agree; run on each disagreeing pair in
 # tests/cases, they must not.
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # layer, width and reach of each rail as the layout script sets them
 proc layout_straps {path} {
