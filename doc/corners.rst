@@ -234,6 +234,13 @@ sf_cold_high, where VDD5 is 5.5 V at -40 °C, against the project's 1 uA, which
 is set at tt. Which of the blocks that stay biased while off carries the extra
 current was not looked at.
 
+These runs predate the assembled macro, whose drawn wiring replaced the
+estimated wire loads, and the NMOS that now holds ``oc`` low from the trip
+latch while VCORE is away (doc/failures.rst). At the locked corners the drawn
+wiring first took ``oc`` at power-up to 55.5 % of VCORE at ss_cold; with the
+new NMOS it reaches 17.5 % (.ci/run of d859a38). The crossings were not run
+again after either change.
+
 Mismatch beyond power-good
 --------------------------
 

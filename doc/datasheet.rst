@@ -18,7 +18,7 @@ chosen (``slew``), and the discharge of the idle rail can be left off (``qod``)
 so that the domain keeps its charge.
 
 The macro is meant for domains of up to about 10 mA at 1.8 V. With 10 mA drawn,
-VSW sits 8 to 17 mV below VCORE, including the metal from the macro's pins to
+VSW sits 7 to 15 mV below VCORE, including the metal from the macro's pins to
 the header.
 
 Using tetrail
@@ -214,11 +214,11 @@ trips it.
 Parameter                            Condition                 Min     Typ     Max     Unit  Source
 ==================================== ========================= ======= ======= ======= ===== ===========
 Trip current                         load ramped at 2 mA/us    56.0    56.4    69.9    mA    configured
-Trip current under mismatch          20 samples, tt, ss_cold   42.9            92.3    mA    configured
-Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.11    0.19    0.27    us    configured
-Short in ON, peak header current     before the trip acts      726     838     892     mA    configured
-Short at turn-on, peak               1 ohm before on rises     78.2    78.2    97.5    mA    configured
-Short at turn-on, off time           from the peak to 100 uA   0.0056  0.0060  0.0081  us    configured
+Trip current under mismatch          20 samples, tt, ss_cold   40.1            97.7    mA    configured
+Short in ON, off time                1 ohm in 10 ns, to 100 uA 0.19    0.24    0.30    us    configured
+Short in ON, peak header current     before the trip acts      787     909     966     mA    configured
+Short at turn-on, peak               1 ohm before on rises     76.5    76.5    97.1    mA    configured
+Short at turn-on, off time           from the peak to 100 uA   0.0057  0.0060  0.0081  us    configured
 ==================================== ========================= ======= ======= ======= ===== ===========
 
 The project's limits are a trip of 25 to 100 mA at every corner and in every
@@ -262,7 +262,7 @@ after an on period (row iq_off). A bench that started with VDD5 already up
 would let the solver put undriven nodes and the trip latch where no power-up
 puts them. The trip latch powers up untripped in both supply orders, with VDD5
 ramped in 10 us and in 1 ms (``powerup_trip`` and ``powerup_trip_slow``, ``oc``
-at most 13.5 % of VCORE).
+at most 17.5 % of VCORE).
 The bias takes about 2 us to start after ``on`` rises (``bias_ok`` rose 1.8 us
 after ``on`` at tt in a scratch run of the macro, before the rate legs were
 added), which delays the ramp by as much and is covered by RAMP's least time.
@@ -291,18 +291,18 @@ least 10 % to spare.
 slew  Ramp current Rise into 1 nF, min, tt, max   Inrush into 1 nF, min to max   Largest decoupling and   Least RAMP Timeout
                                                                                  its inrush, min to max   time
 ===== ============ ============================== ============================== ======================== ========== ========
-00    3 uA         7.54, 7.68, 9.27 us            0.182 to 0.215 mA              6 nF, 1.05 to 1.27 mA    32 cycles  64 cycles
-01    6 uA         3.79, 3.85, 4.64 us            0.352 to 0.428 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
-10    2 uA         11.25, 11.48, 13.88 us         0.122 to 0.150 mA              9 nF, 1.05 to 1.27 mA    48 cycles  128 cycles
-11    1.6 uA       14.31, 14.52, 17.46 us         0.096 to 0.117 mA              11 nF, 1.02 to 1.23 mA   60 cycles  128 cycles
+00    3 uA         7.55, 7.69, 9.28 us            0.181 to 0.213 mA              6 nF, 1.05 to 1.26 mA    32 cycles  64 cycles
+01    6 uA         3.79, 3.86, 4.65 us            0.351 to 0.429 mA              3 nF, 1.05 to 1.26 mA    20 cycles  64 cycles
+10    2 uA         11.27, 11.50, 13.90 us         0.121 to 0.148 mA              9 nF, 1.05 to 1.26 mA    48 cycles  128 cycles
+11    1.6 uA       14.33, 14.55, 17.49 us         0.096 to 0.115 mA              11 nF, 1.02 to 1.22 mA   60 cycles  128 cycles
 ===== ============ ============================== ============================== ======================== ========== ========
 
-The figures are from the ``rise_modes`` bench in the .ci/run of da743e4
-(configured, every leaf extracted), rows rise_rate_01 to rise_rate_11 (2 to 20 us),
+The figures are from the ``rise_modes`` bench in the .ci/run of d859a38
+(configured, every leaf extracted, the wiring from the drawn macro), rows rise_rate_01 to rise_rate_11 (2 to 20 us),
 rise_window_01 to rise_window_11 (each rate's own window, at most 18 us for the
 two slow rates) and inrush_rate_00 to inrush_rate_11. The slowest rise is
-slew 11 at ss_hot, 12.7 % below the 20 us limit, and the gate's climb takes
-longest at ss_cold: 29.0, 15.5, 42.0 and 52.8 us for slew 00 to 11 (figures
+slew 11 at ss_hot, 12.6 % below the 20 us limit, and the gate's climb takes
+longest at ss_cold: 28.9, 15.4, 41.9 and 52.8 us for slew 00 to 11 (figures
 gate_XX_us, and ``drop`` for slew 00). The inrush grows with the decoupling,
 so the largest decoupling that keeps within the specification's 1.5 mA is
 about 10 % lower at ff_hot than at tt (model records below), and the table
@@ -323,10 +323,10 @@ high.
 =============================== ============================ ======== ======== ======== ===== ===========
 Parameter                       Condition                    Min      Typ      Max      Unit  Source
 =============================== ============================ ======== ======== ======== ===== ===========
-Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  180      218      282      ohm   configured
-VSW 5 us after turn-off         qod high, 1 nF, no load      0.008    0.008    0.034    mV    configured
+Discharge path, VSW pin to VSS  qod high, off, 100 uA probe  195      233      306      ohm   configured
+VSW 5 us after turn-off         qod high, 1 nF, no load      0.009    0.009    0.039    mV    configured
 VSW 20 us after turn-off        qod low, 1 nF, no load       1.61     1.79     1.97     V     configured
-VSW under 300 mVpp bounce, off  qod low, rail empty          0.124    0.124    1.38     mV    configured
+VSW under 300 mVpp bounce, off  qod low, rail empty          0.126    0.126    1.38     mV    configured
 =============================== ============================ ======== ======== ======== ===== ===========
 
 The project's limits are at most 500 ohm (row discharge_resistance), at most
@@ -339,33 +339,40 @@ Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over tt, ss_cold, ss_hot and ff_hot, and typical
-is tt. "Configured" is signoff's label for the netlists of ``signoff run
-signoff/tetrail.toml``, in which every leaf is simulated from its extracted
-layout. "Model bench" figures are read by the model bench from block runs at
-the same corner. Power-good figures come from 20 mismatch samples at each
-corner of the same run.
+is tt, all from the .ci/run of d859a38. "Configured" is signoff's label for the
+netlists of ``signoff run signoff/tetrail.toml``, in which every leaf is
+simulated from its extracted layout and the wiring between leaves comes from
+the drawn macro. "Model bench" figures are read by the model bench from block
+runs at the same corner. Power-good figures come from 20 mismatch samples at
+each corner of the same run.
 
 =============================== ========================== ======== ======== ======== ===== ===========
 Parameter                       Condition                  Min      Typ      Max      Unit  Source
 =============================== ========================== ======== ======== ======== ===== ===========
-Drop, VCORE pin to VSW pin      10 mA, settled             8.35     10.85    17.25    mV    configured
-Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.54     7.68     9.27     us    configured
-Current above the load          during the rise, 1 nF      0.182    0.201    0.215    mA    configured
+Drop, VCORE pin to VSW pin      10 mA, settled             6.68     8.97     14.65    mV    configured
+Rise, VSW 10 to 90 %            1 nF and 10 mA, slew 00    7.55     7.69     9.28     us    configured
+Current above the load          during the rise, 1 nF      0.181    0.202    0.213    mA    configured
 Turn-off, to under 100 uA       from on falling            0.017    0.018    0.021    us    configured
 Power-good rising threshold     share of VCORE             91.6     91.8     92.7     %     configured
                                                                     to 92.5
 Power-good hysteresis           on VSW                     61.0     62.6     83.4     mV    configured
                                                                     to 73.2
-Off-state leakage into VSW      VSW at 0 V                 0.00006  0.0015   0.118    uA    configured
+Off-state leakage into VSW      VSW at 0 V                 0.00009  0.0015   0.118    uA    configured
 Quiescent current, off or on    both supplies, no load     8.71     9.57     10.67    uA    configured
-VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.106    0.109    0.141    mV    configured
+VSW under 300 mVpp bounce, off  1 ns edges, 50 MHz         0.108    0.111    0.145    mV    configured
 pg or driver toggles, bounce    on and off                 0        0        0              configured
-VSW while supplies come up      off, either order          0.57     0.79     9.63     mV    configured
+VSW while supplies come up      off, either order          0.57     0.79     9.64     mV    configured
 Header on resistance            full gate drive, 10 mA     0.545    0.757    1.273    ohm   model bench
-Rail metal, pins to header      kit metal at the corner    0.290    0.328    0.453    ohm   model bench
-Model rise against transistors  1 nF and 10 mA, slew 00    3.64     3.94     4.20     %     model
-The same, worst of four rates   1 nF and 10 mA             3.76     4.06     5.11     %     model
+Rail metal, pin to pin          kit metal at the corner    0.124    0.139    0.193    ohm   model bench
+Model rise against transistors  1 nF and 10 mA, slew 00    3.44     3.72     3.94     %     model
+The same, worst of four rates   1 nF and 10 mA             3.53     3.82     4.81     %     model
 =============================== ========================== ======== ======== ======== ===== ===========
+
+The rail metal is that of both rails in series, from the VCORE pin to the VSW
+pin. At tt the routes that the assembly draws from the pins to the array's
+headers give 29.4 mohm on VCORE (a met4 plate 58.8 um tall) and 1.7 mohm on VSW
+(the met3 header run out to the edge), and the straps from each header to the
+array's centre 54.1 mohm each.
 
 The specification's limits are a drop of at most 40 mV (25 mV stretch), a rise
 of 2 to 20 us with at most 1.5 mA above the load, turn-off within 1 us, a
@@ -415,8 +422,8 @@ The overcurrent trip at the four corners. The load ramps at 2 mA/us from
 
 On-state drop against load current from the model, whose header and rail
 metal come from block simulations at tt and ss_hot. At 10 mA it gives
-10.8 mV and 17.2 mV, where the transistor drop bench gives 10.8 mV and
-17.2 mV.
+8.96 mV and 14.64 mV, where the transistor drop bench gives 8.97 mV and
+14.65 mV (.ci/run of d859a38).
 
 .. image:: plots/pg_transfer.png
 
@@ -433,8 +440,10 @@ state).
 The curves are made by ``make plots``, which writes each plot deck from its
 bench deck (the rise, pg and oc_trip benches, with a control block that writes
 the waveforms), runs ``signoff sim`` on plots/plots.toml for the transistor
-curves (schematic, stage extracted, as in the sign-off run) and ``make
-records`` for the model curve. It needs gnuplot (Debian's gnuplot-nox).
+curves (every leaf extracted and the wiring from the drawn macro, as in the
+sign-off run) and ``make records`` for the model curve. It needs gnuplot
+(Debian's gnuplot-nox). The curves above were drawn again after the macro was
+assembled, at d859a38 with the documents' edits since.
 
 Model records
 -------------
@@ -445,12 +454,12 @@ thresholds, trip current and turn-off time from block simulations at each
 corner. It has the macro's pins, so ``slew0`` and ``slew1`` choose its ramp
 current, ``qod`` its discharge, and a smooth latch on an internal state turns
 its gate off and raises ``oc`` above the trip current. Against the transistor
-rise bench its rise time is within 3.6 to 5.1 % at every rate and
-corner (.ci/run of da743e4, row model_rise at slew 00 and row
+rise bench its rise time is within 3.4 to 4.8 % at every rate and
+corner (.ci/run of d859a38, row model_rise at slew 00 and row
 model_rise_rates over the four rates).
 ``make records`` uses it for the sweeps that are too long for CI.
 doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and
-doc/records/model_drop.txt hold the results. At tt the rise stays at 7.96 to 8.08 us from 0.1 to 10 nF and from 0
+doc/records/model_drop.txt hold the results. At tt the rise stays at 7.96 to 8.06 us from 0.1 to 10 nF and from 0
 to 20 mA, because the ramp and not the load sets it. The current above the
 load grows with the decoupling:
 
@@ -477,7 +486,7 @@ slew  tt           ff_hot        Rated in the table above
 11    15.2 nF      13.9 nF       11 nF
 ===== ============ ============= ========================
 
-The transistors give 1.27, 1.26, 1.27 and 1.23 mA at the rated decoupling at
+The transistors give 1.26, 1.26, 1.26 and 1.22 mA at the rated decoupling at
 ff_hot, where the model gives 1.23, 1.23, 1.23 and 1.19 mA.
 
 Power-good under mismatch
@@ -648,16 +657,21 @@ The reasons, in order of weight:
 Where the figures come from
 ---------------------------
 
-Every transistor figure comes from ``signoff run signoff/tetrail.toml`` at tt,
-ss_cold, ss_hot and ff_hot, the ramp rates and the discharge select among them.
-"Configured" in a Source column is signoff's label for the netlists of those
-rows: every leaf from its extracted layout, as the configuration gives it, and
-the kit's cells in the benches from the kit's own layout.
-The extraction is for capacitance only, with the stage's rail straps as kit
-metal resistors computed from the drawn straps. The leaves are not yet placed
-together, so the wires between them and the rails from the macro pins to the
-stage are estimates in spice/tetrail.spice. Each leaf's own row comes from its
-own configuration (signoff/NAME.toml), whose label for an extracted leaf is
-"layout". Model figures come from the Verilog-A model with parameters that the
-model bench extracts from the same extracted leaves at the same corner. The
-sequencer's figures come from Icarus and from the stock OpenROAD flow.
+Every transistor figure comes from ``signoff run signoff/tetrail.toml`` and
+``signoff run signoff/tetrail_features.toml`` (the trip, power-up, ramp-rate
+and discharge rows) at tt, ss_cold, ss_hot and ff_hot, in the .ci/run of
+d859a38. "Configured" in a Source column is signoff's label for the netlists
+of those rows: every leaf from its extracted layout, as the configuration gives
+it, and the kit's cells in the benches from the kit's own layout. The
+extraction is for capacitance only. The stage's rail straps are kit metal
+resistors computed from the drawn straps, and the routes from the macro pins to
+the array's headers, the discharge output's run to VSW and the capacitance of
+every net between leaves come from the assembled macro (spice/tetrail.spice,
+written by scripts/routes.tcl from layout/tetrail.tcl's drawing). The vias of
+the routes are left out. Each leaf's own row comes from its own configuration
+(signoff/NAME.toml), whose label for an extracted leaf is "layout", and the
+assembled macro's rise comes from the flattened macro extracted whole
+(signoff/tetrail_macro.toml). Model figures come from the Verilog-A model with
+parameters that the model bench extracts from the same extracted leaves at the
+same corner. The sequencer's figures come from Icarus and from the stock
+OpenROAD flow.

@@ -69,7 +69,6 @@ proc edge {instance side} {
     dict get [dict create west $x south $y east $x2 north $y2] $side
 }
 
-
 # straight wire of a given width along one axis, squared off half a width
 # beyond each end so that corners join
 proc wire {layer width x1 y1 x2 y2} {
@@ -164,7 +163,8 @@ set track(slew0b_5) $track(itrip)
 
 # upper channel tracks, between pg_comparator and ramp_driver. The nets that
 # run furthest north lie furthest west, so that a pin entering from the east
-# crosses only tracks that have already ended.
+# crosses only tracks that have already ended; slew1_5's track lies under its
+# pin on the overhanging level_shifter.
 set x0 [expr {[edge pg east] + 0.67}]
 set index 0
 foreach name {iref oc pg vcore core_low vdd5 slew0_5 slew0b_5 dis5 on5 onb5 slew1_5 gate} {

@@ -8,7 +8,7 @@ set corners {tt ss_cold ss_hot ff_hot}
 set out build/plots
 set pictures doc/plots
 set drop_data build/model/records/drop.txt
-set stage_cells {switch_array ramp_driver}
+set stage_cells {level_shifter bias_mirror ramp_driver switch_array pg_comparator oc_sense}
 
 # Okabe-Ito colours, one for each corner
 set colours {#000000 #0072b2 #d55e00 #009e73}
@@ -207,13 +207,13 @@ proc transistor_plots {} {
     }
     puts $output
 
-    # The stage is extracted unless signoff names it among the schematics.
+    # The leaves are extracted unless signoff names one among the schematics.
     set schematics {}
     regexp -line {Schematic of ([^;]*);} $output -> schematics
-    set stage "schematic and extracted stage"
+    set stage "extracted leaves"
     foreach cell $stage_cells {
         if {[string first $cell $schematics] >= 0} {
-            set stage "schematic stage"
+            set stage "schematic leaves"
         }
     }
     set where [join $corners " "]
@@ -277,7 +277,7 @@ proc transistor_plots {} {
     set rise [figure plot_pg tt rise_pct]
     set fall [figure plot_pg tt fall_pct]
     gnuplot pg_transfer [join [list \
-        "set title \"Power-good against VSW, slow triangle\\nschematic, signoff sim plot_pg, $where\"" \
+        "set title \"Power-good against VSW, slow triangle\\n$stage, signoff sim plot_pg, $where\"" \
         "set xlabel \"VSW / VCORE (%)\"" \
         "set ylabel \"pg (V)\"" \
         "set xrange \[84:96\]" \

@@ -43,57 +43,65 @@ Pins, the power-up and power-down sequence with its timing, the electrical chara
 
 ## Results
 
-The macro's figures come from `signoff run signoff/tetrail.toml` at the four corners tt, ss_cold, ss_hot and ff_hot (the specification's rows with the project's trip, off-state, power-up, ramp-rate and discharge rows), which ends in SIGNOFF PASS, in the .ci/run of commit da743e4 on a clean clone. Every leaf is simulated from its extracted layout (Magic, capacitance only), the stage's rail straps as kit metal resistors computed from the drawn straps, and the kit's cells that the benches use as drivers and isolation from the kit's own layout, so signoff prints the rows as "met" with the netlists labelled "configured". The leaves are not yet placed together, so the wires between them and the rail routes from the stage to the macro pins are estimates in spice/tetrail.spice. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
+The macro's figures come from three configurations, run side by side by the .ci/run of d859a38 on a clean clone: `signoff run signoff/tetrail.toml` (the specification's rows with the project's off-state and ramp rows) and `signoff run signoff/tetrail_features.toml` (the project's trip, power-up, ramp-rate and discharge rows) at the four corners tt, ss_cold, ss_hot and ff_hot, both ending in SIGNOFF PASS, and `signoff run signoff/tetrail_macro.toml` on the assembled macro, which ends in SIGNOFF OPEN with only its area row open. Every leaf is simulated from its extracted layout (Magic, capacitance only) and the kit's cells in the benches from the kit's own layout, so signoff prints the rows as "met" with the netlists labelled "configured". The nets between leaves and the rails from the macro pins to the array come from the assembled drawing: each rail is a kit metal resistor computed from the drawn plate (at tt 29.4 mohm for VCORE and 1.7 mohm for VSW from pin to header, and 54.1 mohm of strap each from header to the array's centre), and the wire loads are Magic's capacitance extraction of the drawn wiring, 160 capacitors written into spice/tetrail.spice by scripts/routes.tcl. No figure rests on estimated wires any more; the routes leave out their vias. The power-good rows hold 20 fixed-seed mismatch samples at each corner, and the trip row 20 samples at tt and at ss_cold. Rows without "(project)" are the specification's; the project's own rows gate CI in the same way.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
-| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 8.4 mV | 17.2 mV | ss_hot | met |
+| drop at 10 mA, rail metal in series | at most 40 mV (stretch 25) | 6.7 mV | 14.7 mV | ss_hot | met |
 | drop of the power stage alone (`signoff run signoff/power_stage.toml`) | at most 40 mV | 6.4 mV | 14.2 mV | ss_hot | met, extracted |
-| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.5 us | 9.3 us | ss_hot | met |
+| rise, 10 to 90 %, 1 nF and 10 mA, default rate (slew 00) | 2 to 20 us (project window 5 to 12) | 7.55 us | 9.28 us | ss_hot | met |
 | inrush above the load | at most 1.5 mA | 0.18 mA | 0.21 mA | ff_hot | met |
 | turn-off to under 100 uA | at most 1 us | 0.017 us | 0.021 us | ss_hot | met |
 | pg rising threshold, share of VCORE | 85 to 95 % | 91.6 % | 92.7 % | ss_cold, sample 1 | met |
 | pg hysteresis on VSW | at least 20 mV | 83.4 mV | 61.0 mV | ss_cold, sample 7 | met |
 | pg and driver toggles under 300 mVpp bounce, on and off | 0 | 0 | 0 | every corner | met |
 | VSW under bounce, off | at most 20 mV | 0.11 mV | 0.14 mV | ff_hot | met |
-| off-state leakage | at most 2 uA at ff_hot | 0.00006 uA (ss_cold) | 0.12 uA | ff_hot | met; other corners recorded by a stretch row |
+| off-state leakage | at most 2 uA at ff_hot | 0.00009 uA (ss_cold) | 0.12 uA | ff_hot | met; other corners recorded by a stretch row |
 | quiescent current, both supplies, load excluded, the larger of off and on | at most 15 uA at tt | 8.7 uA (ss_hot) | 9.6 uA at tt, 10.7 uA at ff_hot | tt | met; other corners recorded by a stretch row |
 | sequence with the sequencer in d_cosim | 1 | 1 | 1 | every corner | met (function_tt and function) |
 | VSW while supplies come up, off | at most 20 mV | 0.57 mV | 9.6 mV | ff_hot | met |
 | pg assertions while supplies come up | 0 | 0 | 0 | every corner | met |
 | overcurrent trip, load ramped at 2 mA/us (project) | 25 to 100 mA | 56.0 mA | 69.9 mA | ss_cold | met |
-| overcurrent trip, 20 mismatch samples at tt and at ss_cold (project) | 25 to 100 mA | 42.9 mA | 92.3 mA | ss_cold, sample 10 | met |
-| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.11 us | 0.27 us | ss_cold | met |
-| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 78.2 mA | 97.5 mA | ss_hot | met |
-| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0056 us | 0.0081 us | ss_hot | met |
+| overcurrent trip, 20 mismatch samples at tt and at ss_cold (project) | 25 to 100 mA | 40.1 mA | 97.7 mA | ss_cold, sample 10 | met |
+| 1 ohm short in ON, to under 100 uA (project) | at most 1 us | 0.19 us | 0.30 us | ss_cold | met |
+| turn-on into a 1 ohm short, peak (project) | at most 150 mA | 76.5 mA | 97.1 mA | ss_hot | met |
+| turn-on into a 1 ohm short, from the peak to under 100 uA (project) | at most 2 us | 0.0057 us | 0.0081 us | ss_hot | met |
 | no trip read from power-up, a short in ON, FAULT with fault_oc, recovery, a quick re-enable, and a re-enable onto a rail left charged with qod low at slew 10, sequencer in d_cosim (project) | 1 | 1 | 1 | every corner | met |
 | current while off after an on period, both supplies (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.69 uA at tt, 0.97 uA at ss_cold | tt | met; other corners recorded by a stretch row |
 | current while off after VDD5 powers up from 0 V, before any on period (project) | at most 1 uA at tt | 0.44 uA (ss_hot) | 0.68 uA at tt, 0.97 uA at ss_cold | tt | met; other corners recorded by a stretch row |
-| oc after power-up with on low, both supply orders, VDD5 in 10 us and in 1 ms (project) | under 50 % of VCORE | 1.2 % (1 ms, ff_hot) | 13.5 % (10 us, ss_cold) | ss_cold | met |
+| oc after power-up with on low, both supply orders, VDD5 in 10 us and in 1 ms (project) | under 50 % of VCORE | 1.1 % (1 ms, ff_hot) | 17.5 % (10 us, ss_cold) | ss_cold | met |
 | current while on, both supplies, load excluded (project) | at most 10 uA at tt | 8.7 uA (ss_hot) | 9.57 uA | tt | met |
-| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 29.0 us | ss_cold | met |
-| rise at slew 01 (6 uA), 1 nF and 10 mA (project) | 2 to 20 us (window 2.5 to 6) | 3.79 us | 4.64 us | ss_hot | met |
-| rise at slew 10 (2 uA) (project) | 2 to 20 us (window 7.5 to 18) | 11.25 us | 13.88 us | ss_hot | met |
-| rise at slew 11 (1.6 uA) (project) | 2 to 20 us (window 9.4 to 18) | 14.31 us | 17.46 us | ss_hot | met |
-| inrush above the load into the largest decoupling of each rate, 6, 3, 9 and 11 nF at slew 00, 01, 10 and 11 (project) | at most 1.5 mA | 1.02 mA | 1.27 mA | ff_hot | met |
+| on to the gate within 0.5 V of VDD5, under RAMP's 32 cycles at slew 00 (project) | at most 32 us | 22.7 us | 28.9 us | ss_cold | met |
+| rise at slew 01 (6 uA), 1 nF and 10 mA (project) | 2 to 20 us (window 2.5 to 6) | 3.79 us | 4.65 us | ss_hot | met |
+| rise at slew 10 (2 uA) (project) | 2 to 20 us (window 7.5 to 18) | 11.27 us | 13.90 us | ss_hot | met |
+| rise at slew 11 (1.6 uA) (project) | 2 to 20 us (window 9.4 to 18) | 14.33 us | 17.49 us | ss_hot | met |
+| inrush above the load into the largest decoupling of each rate, 6, 3, 9 and 11 nF at slew 00, 01, 10 and 11 (project) | at most 1.5 mA | 1.02 mA | 1.26 mA | ff_hot | met |
 | inrush above the load at slew 01, 10 and 11, 1 nF (project) | at most 1.5 mA | 0.096 mA (slew 11) | 0.43 mA (slew 01) | ff_hot | met |
-| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (project) | at most 20, 48 and 60 us | 12.3, 32.9 and 40.8 us | 15.5, 42.0 and 52.8 us | ss_cold | met |
-| VSW 5 us after a turn-off, qod high (project) | at most 20 mV | 0.008 mV | 0.034 mV | ss_hot | met |
-| discharge path while off, qod high (project) | at most 500 ohm | 180 ohm | 282 ohm | ss_hot | met |
+| on to the gate within 0.5 V of VDD5, under RAMP's 20, 48 and 60 cycles at slew 01, 10 and 11 (project) | at most 20, 48 and 60 us | 12.3, 32.8 and 40.8 us | 15.4, 41.9 and 52.8 us | ss_cold | met |
+| VSW 5 us after a turn-off, qod high (project) | at most 20 mV | 0.009 mV | 0.039 mV | ss_hot | met |
+| discharge path while off, qod high (project) | at most 500 ohm | 195 ohm | 306 ohm | ss_hot | met |
 | VSW 20 us after a turn-off, qod low (project) | at least 1.5 V | 1.97 V | 1.61 V | ss_cold | met |
-| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (project) | at most 20 mV, 0 toggles | 0.12 mV, 0 | 1.38 mV, 0 | ff_hot | met |
-| model rise time against the transistors, slew 00 | at most 15 % | 3.64 % | 4.20 % | ff_hot | met, model against the extracted leaves |
-| model rise time against the transistors, worst of the four rates (project) | at most 15 % | 3.76 % | 5.11 % | ff_hot | met, model against the extracted leaves |
-| model rise at slew 00, parameters from the blocks (project) | 5 to 12 us | 7.83 us | 9.60 us | ss_hot | met, model |
-| failed checks in the sequencer bench | 0 | 0 | 0 | Icarus | met |
+| VSW under 300 mVpp bounce, off, qod low, and pg and driver toggles (project) | at most 20 mV, 0 toggles | 0.13 mV, 0 | 1.38 mV, 0 | ff_hot | met |
+| model rise time against the transistors, slew 00 | at most 15 % | 3.44 % | 3.94 % | ff_hot | met, model against the extracted leaves |
+| model rise time against the transistors, worst of the four rates (project) | at most 15 % | 3.53 % | 4.81 % | ff_hot | met, model against the extracted leaves |
+| model rise at slew 00, parameters from the blocks (project) | 5 to 12 us | 7.82 us | 9.60 us | ss_hot | met, model |
+| failed checks in the sequencer bench, and in the bench of the sequencer against the Verilog view | 0 | 0 | 0 | Icarus | met (the second figure, macro_failures, has no row) |
 | unknown outputs after reset | 0 | 0 | 0 | Icarus | met |
 | routing and antenna violations | 0 | 0 | 0 | stock OpenROAD flow, sky130hd | met |
 | setup slack, slow and fast, 5 % derate | at least 0 ns | 9.60 ns | 9.07 ns | slow | met, routed, OpenRCX |
 | hold slack, slow and fast, 5 % derate | at least 0 ns | 0.65 ns | 0.20 ns | fast | met, routed, OpenRCX |
+| rise of the extracted macro, no level included (`signoff run signoff/tetrail_macro.toml`, project) | 2 to 20 us, at tt | 7.69 us | 7.69 us | tt | met, extracted macro |
+| outline of the assembled macro (project) | at most 45,000 um² | 46,766 um² | 46,766 um² | | missed, in signoff/pending |
 
-Nine planted faults are caught in the runs above (.ci/run of da743e4): in LVS, a header of 8 units in place of 80 and a missing row of strap vias (power_stage), one link of the divider row left out of pg_comparator's layout (pg_comparator), iramp leg C wired to itail and leg D of iramp switched by slew0 in place of its complement in bias_mirror's schematic (bias_mirror), and the sense unit entered at the array's length in oc_sense's schematic (oc_sense); in tetrail's rows, C_ramp of one unit in both views (rise_window), SETTLE one cycle short in the sequencer (logic_bench) and the slow rates' RAMP timeout typed as 64 cycles (logic_bench). The three schematic slips were caught by tetrail's rows while those leaves were simulated from their schematics. With every leaf simulated from its layout they no longer move a figure, as the header of 8 units did once the array was drawn, so LVS in the leaf's configuration is what sees them.
+The macro's outline is over its budget: three floorplans came to 48,871, 47,765 and 46,766 um², because the column of oc_sense, bias_mirror, ramp_driver and level_shifter above one another sets the height (doc/failures.rst). The row macro_area stays open in `signoff/pending`, the one row there, so tetrail_macro ends in SIGNOFF OPEN.
 
-Every leaf is drawn by a Magic Tcl script in layout/ and signed off alone in a configuration of its own, each ending in SIGNOFF PASS with zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match in netgen, and one row on the leaf alone at the four corners (on its extracted layout, which signoff labels "layout"). oc_sense's configuration lists the drawn switch_array beside it as the header whose current it senses. oc_sense is placed in spice/tetrail.spice on the stage's drain and source straps rather than inside power_stage, so that the stage's own sign-off still runs on its two leaves alone.
+Eleven planted faults are caught in the runs above (.ci/run of d859a38): in LVS, a header of 8 units in place of 80, a missing row of strap vias and a Kelvin tap's wire drawn over its resistor (power_stage), one link of the divider row left out of pg_comparator's layout (pg_comparator), iramp leg C wired to itail and leg D of iramp switched by slew0 in place of its complement in bias_mirror's schematic (bias_mirror), and the sense unit entered at the array's length in oc_sense's schematic (oc_sense); in DRC, the macro's outline closed 1.8 um above level_shifter, which brings its 5 V n-well within 2 um of an integrator's 1.8 V n-well (tetrail_macro); in tetrail's rows, C_ramp of one unit in both views (rise_window), SETTLE one cycle short in the sequencer (logic_bench) and the slow rates' RAMP timeout typed as 64 cycles (logic_bench). The schematic slips in the leaves are seen by LVS in the leaf's configuration, because the macro simulates every leaf from its layout.
+
+![tetrail](doc/tetrail.png)
+
+The macro is 210.6 by 222.0 um, drawn by layout/tetrail.tcl from the six leaves with straight wires in two channels. The array sits in the lower-left corner with its VSW header run out to the south edge as the VSW pin and its VCORE header under a met4 plate that reaches the west edge as the VCORE pin. oc_sense faces the array's spine side and reaches it only through the two Kelvin taps. The logic pins and IREF are on the north edge, VDD5 and VSS on the east edge, and every 5 V n-well lies at least 2.6 um inside the outline behind a VSS tap ring. The datasheet's Layout section has the floorplan and the pin table. tetrail_macro checks the flattened macro with DRC in both tools, LVS against the whole macro's netlist (build/macro/tetrail.spice, written by scripts/macro_netlist.tcl, which joins the ends of the levels' metal resistors because the drawing carries them as plain metal), the LEF against the layout, the same cell in a ring of 1.8 V n-well, and the extracted macro's rise.
+
+Every leaf is drawn by a Magic Tcl script in layout/ and signed off alone in a configuration of its own, each ending in SIGNOFF PASS with zero DRC errors in KLayout's deck and in Magic's full rules, an LVS match in netgen, and one row on the leaf alone at the four corners (on its extracted layout, which signoff labels "layout"). oc_sense's configuration lists the drawn switch_array beside it as the header whose current it senses.
 
 | Cell | Size | Area | Row on the leaf alone | Least | Worst |
 |---|---|---|---|---|---|
@@ -105,9 +113,7 @@ Every leaf is drawn by a Magic Tcl script in layout/ and signed off alone in a c
 
 ![power stage](doc/power_stage.png)
 
-The pictures are made by `make picture` (layout/picture.tcl, Magic's plot) from the built GDS: the power stage with ramp_driver on the left and switch_array on the right, and doc/level_shifter.png, doc/bias_mirror.png, doc/pg_comparator.png and doc/oc_sense.png, which the datasheet shows. doc/corners.rst holds the runs outside the locked corners: the benches at thirteen crossings of process, supply, temperature and passives, and mismatch of the ramp and of the two supply detectors. One finding there is open: with VDD5 at 5.5 V and -40 °C the off-state current reaches 1.12 uA (fs_cold_high, fs_contention) against the project's 1 uA, which is set at tt.
-
-Every row of the specification is built and met, so `signoff/pending` is empty. All six configurations (tetrail, power_stage and the four leaves) end in SIGNOFF PASS.
+The pictures are made by `make picture` (layout/picture.tcl, Magic's plot, with the macro's pin names set by gnuplot) from the built GDS: the macro, the power stage with ramp_driver on the left and switch_array on the right, and doc/level_shifter.png, doc/bias_mirror.png, doc/pg_comparator.png and doc/oc_sense.png, which the datasheet shows. doc/corners.rst holds the runs outside the locked corners: the benches at thirteen crossings of process, supply, temperature and passives, and mismatch of the ramp and of the two supply detectors. One finding there is open: with VDD5 at 5.5 V and -40 °C the off-state current reaches 1.12 uA (fs_cold_high, fs_contention) against the project's 1 uA, which is set at tt.
 
 ## Use
 
@@ -118,9 +124,9 @@ make        # netlists, layouts, the sequencer, the model, and every bench at th
 make test   # builds from source, runs signoff on each configuration, prints signoff/pending, runs the tests
 ```
 
-`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of da743e4 with an empty HOME, .ci/run took 12 minutes (736 s) on a machine with 8 cores, of which the tetrail configuration's benches took 12 minutes (696 s) and its three planted faults 30 s, with the other five configurations beside it, each done within a minute. The first clean-clone run with the drawn leaves (7edde0e, the same circuits) took 19 minutes (1,150 s) and failed, because three of tetrail's six planted faults were no longer caught (doc/failures.rst). They moved to the leaves' configurations. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
+`make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, tetrail_features, tetrail_macro, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of d859a38 with an empty HOME, .ci/run took 29 minutes (1,756 s) on a machine with 8 cores. The two macro configurations ran beside each other, tetrail's benches for 27 minutes (1,596 s) and its three planted faults for 88 s, tetrail_features' benches for 29 minutes (1,712 s), with the load average near 16, while tetrail_macro with its planted fault and the leaves' configurations finished well before them. The project's own rows run in tetrail_features so that the two halves of the macro's benches share the machine's cores instead of running one after another in one configuration. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
 
-Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout and assembles the macro from them (layout/tetrail.tcl), which writes build/layout/tetrail.gds with the leaves as cells, the flattened copies in build/layout/flat, the LEF build/layout/tetrail.lef, the report of the rail routes and the extracted wiring of the nets between leaves. After a change to the assembly, `make routes` writes the routes and wire loads into spice/tetrail.spice again (scripts/routes.tcl), to be committed with the change; tests/routes.tcl fails while they disagree with the drawing. `make picture` renders the layout pictures, and names the macro's pins with gnuplot, which CI does not install.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml and signoff/tetrail_features.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout and assembles the macro from them (layout/tetrail.tcl), which writes build/layout/tetrail.gds with the leaves as cells, the flattened copies in build/layout/flat, the LEF build/layout/tetrail.lef, the report of the rail routes and the extracted wiring of the nets between leaves. After a change to the assembly, `make routes` writes the routes and wire loads into spice/tetrail.spice again (scripts/routes.tcl), to be committed with the change; tests/routes.tcl fails while they disagree with the drawing. `make picture` renders the layout pictures, and names the macro's pins with gnuplot, which CI does not install.
 
 The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt, ss_hot and ff_hot, over 0.1 to 10 nF and 0 to 20 mA of load, and over 1 to 16 nF at each ramp rate, and writes doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` writes its decks from the bench decks (build/plot_decks) and draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
