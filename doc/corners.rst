@@ -198,48 +198,44 @@ before VCORE.
 Off state and power-up with every leaf drawn
 --------------------------------------------
 
-Once every leaf was drawn, the iq bench started from a VDD5 ramp, and the
-trip latch got its power-up benches, these three benches were run at the
-thirteen crossings with ``signoff sim crossings/crossings.toml iq
-powerup_trip powerup_trip_slow --corner ... --samples 0`` (every leaf and the
-kit's cells from their layouts; powerup_trip_slow again with its step capped
-at 100 ns, doc/failures.rst). The other benches were not run again at the
+After the macro was assembled (drawn wiring in place of the estimated wire
+loads, and the NMOS that holds ``oc`` low from the trip latch while VCORE is
+away), the three benches that judge the off state and the trip latch's
+power-up were run at the thirteen crossings with ``signoff sim
+crossings/crossings.toml iq powerup_trip powerup_trip_slow --corner ...
+--samples 0`` on 26868f5 (every leaf and the kit's cells from their layouts,
+the wiring from the drawn macro). The other benches were not run again at the
 crossings.
 
 =============== ============== ============= ======== ================ ================
 Crossing        off after      off after an  on uA    oc at power-up,  oc at power-up,
                 power-up uA    on period uA           10 us, % VCORE   1 ms, % VCORE
 =============== ============== ============= ======== ================ ================
-fs_cold_low     0.73           0.74          9.55     11.7             8.4
-fs_cold_high    1.12           1.13          11.2     10.3             7.9
-fs_hot_low      0.49           0.50          8.37     12.0             3.0
-fs_hot_high     0.75           0.75          9.65     10.7             2.7
-sf_cold_low     0.66           0.66          9.77     9.7              4.7
-sf_cold_high    1.03           1.04          11.5     8.1              4.0
-sf_hot_low      0.70           0.70          8.52     3.5              1.1
-sf_hot_high     0.99           0.99          9.80     3.0              1.0
-fs_contention   1.12           1.13          10.4     12.5             9.6
-ss_cold_drive   0.62           0.63          10.4     10.3             4.4
-ff_hot_low      0.62           0.62          9.10     4.4              1.5
-ss_hot_rc_low   0.44           0.44          9.88     5.8              1.8
-ff_hot_rc_high  0.91           0.91          9.58     3.8              1.2
+fs_cold_low     0.73           0.73          9.56     20.5             14.9
+fs_cold_high    1.12           1.13          11.2     16.9             12.4
+fs_hot_low      0.49           0.50          8.38     13.2             4.6
+fs_hot_high     0.75           0.75          9.65     11.1             4.0
+sf_cold_low     0.66           0.66          9.77     12.8             7.8
+sf_cold_high    1.03           1.04          11.5     10.7             6.6
+sf_hot_low      0.70           0.70          8.52     6.1              0.6
+sf_hot_high     0.98           0.99          9.80     5.3              0.6
+fs_contention   1.12           1.13          10.4     20.7             15.1
+ss_cold_drive   0.62           0.63          10.4     14.3             10.1
+ff_hot_low      0.62           0.62          9.10     7.7              1.2
+ss_hot_rc_low   0.44           0.44          9.88     8.9              2.6
+ff_hot_rc_high  0.91           0.91          9.58     6.6              1.2
 =============== ============== ============= ======== ================ ================
 
-At fs_hot_high the macro now draws 0.75 uA while off, after power-up and after
-an on period alike. The trip latch powers up untripped at every crossing, in
-both supply orders and for both ramps, and ``oc`` reaches at most 12.5 % of
-VCORE, as VCORE comes up after VDD5. One finding stays open: the off-state
-current is 1.12 uA at fs_cold_high and fs_contention and 1.03 to 1.04 uA at
-sf_cold_high, where VDD5 is 5.5 V at -40 °C, against the project's 1 uA, which
-is set at tt. Which of the blocks that stay biased while off carries the extra
-current was not looked at.
-
-These runs predate the assembled macro, whose drawn wiring replaced the
-estimated wire loads, and the NMOS that now holds ``oc`` low from the trip
-latch while VCORE is away (doc/failures.rst). At the locked corners the drawn
-wiring first took ``oc`` at power-up to 55.5 % of VCORE at ss_cold; with the
-new NMOS it reaches 17.5 % (.ci/run of d859a38). The crossings were not run
-again after either change.
+The trip latch powers up untripped at every crossing, in both supply orders
+and for both ramps, and ``oc`` reaches at most 20.7 % of VCORE (fs_contention,
+VDD5 in 10 us ahead of VCORE) against the project's 50 %. Before the assembly,
+with estimated wire loads, the highest was 12.5 %. The drawn wiring without
+the new NMOS had taken the locked ss_cold corner to 55.5 % (doc/failures.rst).
+One finding stays open: the off-state current is 1.12 uA at fs_cold_high and
+fs_contention and 1.03 to 1.04 uA at sf_cold_high, where VDD5 is 5.5 V at
+-40 °C, against the project's 1 uA, which is set at tt. The assembly left these
+figures as they were. Which of the blocks that stay biased while off carries
+the extra current was not looked at.
 
 Mismatch beyond power-good
 --------------------------

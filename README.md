@@ -126,7 +126,7 @@ make test   # builds from source, runs signoff on each configuration, prints sig
 
 `make test` is what .ci/run calls. It runs every configuration in signoff/ side by side (scripts/signoff_all.tcl), each into build/signoff/NAME: tetrail, tetrail_features, tetrail_macro, power_stage and the four leaves, and signoff spreads each configuration's bench runs over the machine's cores. From a clean clone of d859a38 with an empty HOME, .ci/run took 29 minutes (1,756 s) on a machine with 8 cores, and from a clean clone of df1d90b, with the documents, records and curves of the same circuits, 29 minutes (1,724 s) with the same figures. The two macro configurations ran beside each other, tetrail's benches for 27 minutes (1,596 s) and its three planted faults for 88 s, tetrail_features' benches for 29 minutes (1,712 s), with the load average near 16, while tetrail_macro with its planted fault and the leaves' configurations finished well before them. The project's own rows run in tetrail_features so that the two halves of the macro's benches share the machine's cores instead of running one after another in one configuration. The longest runs are the model bench, the mismatch samples of oc_trip and the sequencer benches top and top_fault.
 
-Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml and signoff/tetrail_features.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow with every leaf drawn; the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout and assembles the macro from them (layout/tetrail.tcl), which writes build/layout/tetrail.gds with the leaves as cells, the flattened copies in build/layout/flat, the LEF build/layout/tetrail.lef, the report of the rail routes and the extracted wiring of the nets between leaves. After a change to the assembly, `make routes` writes the routes and wire loads into spice/tetrail.spice again (scripts/routes.tcl), to be committed with the change; tests/routes.tcl fails while they disagree with the drawing. `make picture` renders the layout pictures, and names the macro's pins with gnuplot, which CI does not install.
+Longer records are make targets outside CI, each written up in doc/corners.rst: `make crossings` runs every bench of signoff/tetrail.toml and signoff/tetrail_features.toml once at the crossings of crossings/crossings.toml (the fs contention case of the level shifter among them), and `make mismatch` samples the ramp and the supply detectors. The rate and discharge benches were run at the thirteen crossings on f3e3a39, where the slowest rise is 17.45 us (slew 11 at ff_hot_rc_high) and every one of their rows holds, and iq, powerup_trip and powerup_trip_slow on the assembled macro (26868f5, oc at most 20.7 % of VCORE at power-up); the other benches were last run at the crossings before the rates were added, on schematic leaves. `make layout` draws the six leaves into build/layout and assembles the macro from them (layout/tetrail.tcl), which writes build/layout/tetrail.gds with the leaves as cells, the flattened copies in build/layout/flat, the LEF build/layout/tetrail.lef, the report of the rail routes and the extracted wiring of the nets between leaves. After a change to the assembly, `make routes` writes the routes and wire loads into spice/tetrail.spice again (scripts/routes.tcl), to be committed with the change; tests/routes.tcl fails while they disagree with the drawing. `make picture` renders the layout pictures, and names the macro's pins with gnuplot, which CI does not install.
 
 The datasheet's records and curves have their own targets. `make records` runs the Verilog-A model, with parameters from the model bench at tt, ss_hot and ff_hot, over 0.1 to 10 nF and 0 to 20 mA of load, and over 1 to 16 nF at each ramp rate, and writes doc/records/model_rise.txt, doc/records/model_inrush_rates.txt and doc/records/model_drop.txt. `make pg_mismatch` writes doc/records/pg_mismatch.txt from 100 mismatch samples of the pg bench at tt and ss_cold. `make plots` writes its decks from the bench decks (build/plot_decks) and draws doc/plots/*.png with gnuplot, which CI does not install (Debian's gnuplot-nox), and `make datasheet` runs all three with the layout picture. `make logic` and `make flow` run the sequencer's Icarus benches and its stock OpenROAD flow on their own.
 
