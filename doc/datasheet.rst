@@ -138,15 +138,27 @@ enable rises                                    0
 on rises (RAMP)                                 2 to 3 us
 bias up, ramp starts                            2 to 3 us after on
 VSW 10 to 90 %                                  7.5 to 9.3 us, 7.7 us at tt
+pg rises                                        17.5 us after on at tt
 gate within 0.5 V of VDD5                       22.7 to 28.9 us after on
 SETTLE                                          32 cycles after on, slew 00
 iso_n rises (ON)                                48 cycles after on, slew 00
 =============================================== ===========================
 
-RAMP accepts pg only after 32 cycles, although pg arrives about 15 us after
-``on``. Because the bias is off while the switch is off, OFF's wait for pg to
-fall no longer proves that the rail has gone, and a rail still charged by a
-large decoupling gives pg soon after the bias returns, long before the header
+pg rises once VSW passes its threshold near 92 % of VCORE, after the bias
+start, the gate's climb to a threshold above VSW and the rise: 17.48, 10.59,
+24.11 and 29.48 us after ``on`` at slew 00, 01, 10 and 11 at tt (figures
+pg_00_us to pg_11_us of the ``rise_modes`` bench, every leaf extracted and the
+wiring from the drawn macro, ``signoff sim signoff/tetrail_features.toml
+rise_modes --corner tt``), and 17.46 us at slew 00 on the extracted macro alone
+(figure pg_us of ``signoff sim signoff/tetrail_macro.toml macro_rise --corner
+tt``). The Verilog view gives pg these delays. They are typical figures: pg was
+not measured at the other corners for them, and the rise that it follows is
+slowest at ss_hot.
+
+RAMP accepts pg only after its least time, 32 cycles at slew 00, although pg
+arrives earlier. Because the bias is off while the switch is off, OFF's wait for
+pg to fall no longer proves that the rail has gone, and a rail still charged by
+a large decoupling gives pg soon after the bias returns, long before the header
 is fully on. The 32 cycles cover the bias start and the gate's climb to within
 0.5 V of VDD5 at every corner, which takes longest at ss_cold, where VDD5 is
 5.5 V.
@@ -164,7 +176,9 @@ is taken low. A request made during DRAIN or FAULT is kept, and acted on once
 OFF has waited its four cycles and seen pg fall, so the pg of the last on period
 is never taken for the new one.
 
-While VCORE is below about 1.1 V, a detector in the level shifter holds the
+While VCORE is below the detector's threshold (0.91 V at ss_hot to 1.08 V at
+ss_cold, the nominal column of "core seen" in doc/corners.rst, Mismatch beyond
+power-good, from ``make mismatch``), a detector in the level shifter holds the
 header off and clears power-good, whatever VDD5 does. The supplies can
 therefore come up in either order, and IREF can arrive last, with VSW held
 under 10 mV (startup bench).

@@ -60,10 +60,10 @@ module macro_tb;
 
   function automatic real pg_delay(input logic [1:0] rate);
     case (rate)
-      2'b00: return 10700.0;
-      2'b01: return 6900.0;
-      2'b10: return 14500.0;
-      default: return 17500.0;
+      2'b00: return 17480.0;
+      2'b01: return 10590.0;
+      2'b10: return 24110.0;
+      default: return 29480.0;
     endcase
   endfunction
 

@@ -1,7 +1,8 @@
 * modes: each rate's rail rises over 8, 4, 12 and 16 us (6.4, 3.2, 9.6 and 12.8 us
 * from 10 to 90 %), the excess over the load peaks at 0.3, 0.6, 0.2 and 0.15 mA
 * into 1 nF and 1.1 to 1.4 mA into the larger decoupling, and the gate reaches
-* 4.5 V at 18/20 of its 10, 5, 15 and 19 us climb
+* 4.5 V at 18/20 of its 10, 5, 15 and 19 us climb; pg rises 12, 7, 16 and 19 us
+* after on and falls 0.5 us after on falls
 * expect rise_00_us 6.4 0.01
 * expect rise_01_us 3.2 0.01
 * expect rise_10_us 9.6 0.01
@@ -18,6 +19,10 @@
 * expect gate_01_us 4.5 0.02
 * expect gate_10_us 13.5 0.02
 * expect gate_11_us 17.1 0.02
+* expect pg_00_us 12 0.01
+* expect pg_01_us 7 0.01
+* expect pg_10_us 16 0.01
+* expect pg_11_us 19 0.01
 .param vdd=1.8 vdd5=5
 .param t00=1u w00=20u t01=31u w01=20u t10=61u w10=20u t11=91u w11=20u
 .param b00=121u v00=10u b01=141u v01=10u b10=161u v10=10u b11=181u v11=10u
@@ -28,6 +33,7 @@ iload 0 load 10m
 vload load 0 0
 isense 0 sense pwl(0 10m 4u 10m 5u 10.3m 6u 10m 34u 10m 35u 10.6m 36u 10m 64u 10m 65u 10.2m 66u 10m 94u 10m 95u 10.15m 96u 10m 124u 10m 125u 11.1m 126u 10m 144u 10m 145u 11.2m 146u 10m 164u 10m 165u 11.3m 166u 10m 184u 10m 185u 11.4m 186u 10m)
 vsense sense 0 0
+vpg pg 0 pwl(0 0 13u 0 13.01u 1.8 21u 1.8 21.01u 0 38u 0 38.01u 1.8 51u 1.8 51.01u 0 77u 0 77.01u 1.8 81u 1.8 81.01u 0 110u 0 110.01u 1.8 111u 1.8 111.01u 0)
 .subckt gate_stub
 vgate gate 0 pwl(0 0 1u 0 11u 5 20.5u 5 20.6u 0 31u 0 36u 5 50.5u 5 50.6u 0 61u 0 76u 5 80.5u 5 80.6u 0 91u 0 110u 5 110.5u 5 110.6u 0)
 .ends

@@ -11,6 +11,7 @@ iload 0 load 10m
 vload load 0 0
 isense 0 sense pwl(0 10m 4u 10m 5u 10.3m 6u 10m 34u 10m 35u 10.6m 36u 10m 64u 10m 65u 10.2m 66u 10m 94u 10m 95u 10.15m 96u 10m 124u 10m 125u 11.1m 126u 10m 144u 10m 145u 11.2m 146u 10m 164u 10m 165u 11.3m 166u 10m 184u 10m 185u 11.4m 186u 10m)
 vsense sense 0 0
+vpg pg 0 pwl(0 0 13u 0 13.01u 1.8 21u 1.8 21.01u 0 38u 0 38.01u 1.8 51u 1.8 51.01u 0 77u 0 77.01u 1.8 81u 1.8 81.01u 0 110u 0 110.01u 1.8 111u 1.8 111.01u 0)
 .subckt gate_stub
 vgate gate 0 pwl(0 0 1u 0 11u 5 20.5u 5 20.6u 0 31u 0 36u 5 50.5u 5 50.6u 0 61u 0 76u 5 80.5u 5 80.6u 0 91u 0 110u 5 110.5u 5 110.6u 0)
 .ends
