@@ -138,7 +138,7 @@ enable rises                                    0
 on rises (RAMP)                                 2 to 3 us
 bias up, ramp starts                            2 to 3 us after on
 VSW 10 to 90 %                                  7.5 to 9.3 us, 7.7 us at tt
-pg rises                                        17.5 us after on at tt
+pg rises                                        16.4 to 20.0 us after on, 17.5 us at tt
 gate within 0.5 V of VDD5                       22.7 to 28.9 us after on
 SETTLE                                          32 cycles after on, slew 00
 iso_n rises (ON)                                48 cycles after on, slew 00
@@ -151,9 +151,10 @@ pg_00_us to pg_11_us of the ``rise_modes`` bench, every leaf extracted and the
 wiring from the drawn macro, ``signoff sim signoff/tetrail_features.toml
 rise_modes --corner tt``), and 17.46 us at slew 00 on the extracted macro alone
 (figure pg_us of ``signoff sim signoff/tetrail_macro.toml macro_rise --corner
-tt``). The Verilog view gives pg these delays. They are typical figures: pg was
-not measured at the other corners for them, and the rise that it follows is
-slowest at ss_hot.
+tt``). The Verilog view gives pg these typical delays. Over the four corners of
+the .ci/run of 2690c43 (same bench), pg rises 16.42 to 19.99, 9.89 to 12.04,
+22.68 to 27.80 and 27.67 to 33.90 us after ``on`` at slew 00 to 11, earliest at
+ff_hot and latest at ss_hot, at most 15.3 % after the view.
 
 RAMP accepts pg only after its least time, 32 cycles at slew 00, although pg
 arrives earlier. Because the bias is off while the switch is off, OFF's wait for

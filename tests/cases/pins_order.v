@@ -26,7 +26,7 @@ module tetrail (
   // macro; signoff sim signoff/tetrail_features.toml rise_modes --corner tt).
   // The delay holds the bias start, the gate's climb to a threshold above VSW,
   // the rise and the climb to pg's threshold near 92 % of VCORE. These are
-  // typical figures, taken at tt only; the rise is slowest at ss_hot.
+  // typical figures; at ss_hot pg comes up to 15.3 % later (datasheet, Sequence).
   wire pg_3ua, pg_6ua, pg_2ua, pg_1p6ua;
 
   assign #(17480, PG_FALL) pg_3ua = on;
